@@ -1,0 +1,57 @@
+# napdb build and simulation
+
+CONFIG   := signoff/napdb.toml
+CORNER   ?= tt
+VDD      ?= 1.8
+TEMP     ?= 27
+CODE     ?= 15
+PYTHON   ?= python3
+BENCHES  := cell gain ac twotone noise wake function startup
+
+# The kit's passives follow the process unless RES and CAP are given.
+RES_tt := typical
+RES_sf := typical
+RES_fs := typical
+RES_ss := high
+RES_ff := low
+RES ?= $(RES_$(CORNER))
+CAP ?= $(RES)
+
+SIM_CONFIG := build/sim/$(CORNER)_$(RES)_$(CAP).toml
+SIM = signoff sim $(SIM_CONFIG) $(1) --corner at_$(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
+
+.PHONY: all sim test pytest signoff $(BENCHES) layout drc lvs pex model datasheet clean
+
+all: test
+
+# corner for one run
+$(SIM_CONFIG): $(CONFIG) FORCE
+	@mkdir -p $(dir $@)
+	@printf 'include = "%s"\n\n[[corner]]\nname = "at_%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\n' \
+	  $(CONFIG) $(CORNER) $(CORNER) $(VDD) $(TEMP) > $@
+	@if [ "$(RES)" != typical ]; then printf 'res = "%s"\ncap = "%s"\n' $(RES) $(CAP) >> $@; fi
+
+FORCE:
+
+sim: $(SIM_CONFIG)
+	@set -e; for bench in $(BENCHES); do $(call SIM,$$bench); done
+
+cell gain ac noise wake function startup: $(SIM_CONFIG)
+	$(call SIM,$@)
+
+twotone: $(SIM_CONFIG)
+	$(call SIM,twotone) --at code=$(CODE)
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+layout drc lvs pex model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+napdb frequency response at codes 0 and 15
+.include cells/napdb_wires.spice
+.include cells/napdb_array.spice
+.include cells/napdb.spice
+
+* supply and reference
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vref ref 0 {vdd}
+iref ref ibias 20u
+
+* floating source, 100 ohm per leg
+vemf sp sn dc 0 ac 1
+rsp sp inp 100
+rsn sn inn 100
+
+* gain pins and enable, levels taken from the supply
+eg0 g0s 0 vdd 0 0
+eg1 g1s 0 vdd 0 0
+eg2 g2s 0 vdd 0 0
+eg3 g3s 0 vdd 0 0
+een ens 0 vdd 0 1
+rg0 g0s g0 1k
+rg1 g1s g1 1k
+rg2 g2s g2 1k
+rg3 g3s g3 1k
+ren ens en 1k
+
+xdut inp inn outp outn g0 g1 g2 g3 en ibias vdd vss napdb
+
+* next stage
+coutp outp 0 250f
+coutn outn 0 250f
+
+.option num_threads=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn
+
+* sweep each edge code from the source
+foreach code 0 15
+  let bit = $code / 15
+  alter eg0 gain = $&bit
+  alter eg1 gain = $&bit
+  alter eg2 gain = $&bit
+  alter eg3 gain = $&bit
+  ac dec 50 1meg 20g
+  let gain = mag(v(outp, outn))
+  wrdata ac_c{$code}.dat gain
+end
+.endc

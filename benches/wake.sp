@@ -1,0 +1,61 @@
+napdb wake-up from enable, codes 0 and 15
+.include cells/napdb_wires.spice
+.include cells/napdb_array.spice
+.include cells/napdb.spice
+
+* supply and reference
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vref ref 0 {vdd}
+iref ref ibias 20u
+
+* floating source at 50 MHz, 100 ohm per leg, 2 pF per leg to ground
+vemf sp sn dc 0 sin(0 10m 50meg)
+rsp sp inp 100
+rsn sn inn 100
+cinp inp 0 2p
+cinn inn 0 2p
+
+* gain pins from the supply, enable low for 2 us
+eg0 g0s 0 vdd 0 0
+eg1 g1s 0 vdd 0 0
+eg2 g2s 0 vdd 0 0
+eg3 g3s 0 vdd 0 0
+ven ens 0 pulse(0 {vdd} 2u 200p 200p 10u 20u)
+rg0 g0s g0 1k
+rg1 g1s g1 1k
+rg2 g2s g2 1k
+rg3 g3s g3 1k
+ren ens en 1k
+
+xdut inp inn outp outn g0 g1 g2 g3 en ibias vdd vss napdb
+
+* next stage
+coutp outp 0 250f
+coutn outn 0 250f
+
+.option num_threads=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn sp sn inp inn en vdd ref i(vsup) i(vref)
+
+* keep the last 1 us off and 1 us on at each edge code
+foreach code 0 15
+  let bit = $code / 15
+  alter eg0 gain = $&bit
+  alter eg1 gain = $&bit
+  alter eg2 gain = $&bit
+  alter eg3 gain = $&bit
+  tran 0.5n 3u 0.95u 0.5n
+  let out = v(outp) - v(outn)
+  let emf = v(sp) - v(sn)
+  let cm_in = (v(inp) + v(inn)) / 2
+  let en_pin = v(en)
+  let supply = v(vdd)
+  let i_supply = -i(vsup)
+  let p_total = -v(vdd) * i(vsup) - v(ref) * i(vref)
+  wrdata wake_c{$code}.dat out emf cm_in en_pin supply i_supply p_total
+end
+.endc

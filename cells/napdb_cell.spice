@@ -1,0 +1,40 @@
+* napdb unit cell
+.subckt napdb_cell inp inn outp outn a vbn en_x vdd vss
+
+* switch control
+xinvn an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static load
+xinvp an a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ l 0.25, since at 0.15 it leaks 37 nA at ff_hot
+
+* gate A to inp in Gm mode, to outn in load mode
+* The PMOS half does most of the work, because V_cm sits 0.3 to 0.7 V below vdd.
+xsain inp a ga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps at ss_cold where V_cm is lowest
+xsaip inp an ga vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Ron against the output capacitance it adds
+xsaon outn an ga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsain
+xsaop outn a ga vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xsaip
+
+* gate B to inn in Gm mode, to outp in load mode
+xsbin inn a gb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsain
+xsbip inn an gb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xsaip
+xsbon outp an gb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsain
+xsbop outp a gb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xsaip
+
+* inverter pair
+xna outn ga s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ low Vgs for the stack at ss_cold, 20 uA
+xnb outp gb s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ matches xna
+xpa outn ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ trades V_cm against gds at ff_hot
+xpb outp gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ matches xpa
+
+* adaptive bias
+xabua vdd ga xa vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=0.35 nf=2 ad=1.28 as=2.55 pd=5.0 ps=10.0 $ alpha = 1.1, stays saturated
+xabla xa gb s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ equals the pair, triode at rest
+xabub vdd gb xb vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=0.35 nf=2 ad=1.28 as=2.55 pd=5.0 ps=10.0 $ as xabua
+xablb xb ga s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ as xabla
+
+* tail and footer
+xtail f vbn vss vss sky130_fd_pr__nfet_01v8 w=21 l=1 nf=3 ad=4.06 as=4.06 pd=29.2 ps=29.2 $ three reference fingers for 60 uA, margin 0.13 V at ss_cold
+xfoot s en_x f vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=3 ad=0.81 as=0.81 pd=6.4 ps=6.4 $ above the tail for a small vbn kick at wake, 15 mV at ss_cold
+
+* shunt feedback
+xrfa outn ga vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, lowest law error with N_in = 7
+xrfb outp gb vss sky130_fd_pr__res_high_po w=0.35 l=200 $ matches xrfa
+.ends napdb_cell

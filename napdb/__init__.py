@@ -1,0 +1,1 @@
+"""napdb measurement package"""
