@@ -19,7 +19,7 @@ napdb is a fully differential variable-gain amplifier macro for the IF path of a
 
 ## Results
 
-Every figure is on the schematic with estimated wire loads, from the `signoff run signoff/napdb.toml` inside `bash .ci/run` on a clean clone of commit 34db9f7, and is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Mismatch rows take 20 fixed-seed samples at each corner they name. No figure is on an extracted layout yet, and none comes from the model.
+Every figure is on the schematic with estimated wire loads, from the `signoff run signoff/napdb.toml` inside `bash .ci/run` on a clean clone of commit d4e58c7, and is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Mismatch rows take 20 fixed-seed samples at each corner they name. No figure is on an extracted layout yet, and none comes from the model.
 
 | Row | Specification | Result | Worst corner | Status |
 |---|---|---|---|---|
