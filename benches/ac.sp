@@ -14,6 +14,10 @@ vemf sp sn dc 0 ac 1
 rsp sp inp 100
 rsn sn inn 100
 
+* source capacitance, switched in for the last sweep
+cinp inp 0 0
+cinn inn 0 0
+
 * gain pins and enable, levels taken from the supply
 eg0 g0s 0 vdd 0 0
 eg1 g1s 0 vdd 0 0
@@ -50,4 +54,15 @@ foreach code 0 15
   let gain = mag(v(outp, outn))
   wrdata ac_c{$code}.dat gain
 end
+
+* sweep code 15 again with 2 pF from each source leg to ground
+alter eg0 gain = 1
+alter eg1 gain = 1
+alter eg2 gain = 1
+alter eg3 gain = 1
+alter cinp capacitance = 2p
+alter cinn capacitance = 2p
+ac dec 50 1meg 20g
+let gain = mag(v(outp, outn))
+wrdata ac_c15_2pf.dat gain
 .endc

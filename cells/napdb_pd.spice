@@ -18,19 +18,41 @@ xd1p tieb dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3
 xd2n tie tieb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ drives the tie gates
 xd2p tie tieb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ as xd2n
 
+* delay reset
+* The delay capacitor is charged to vdd within a few ns of en falling, so that however short
+* the off time, the ties are held for the whole delay at the next wake.
+xrst dly en_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 ns into the 290 fF at ss_cold
+
+* hold gate
+* The input to output ties close only while en_x and tie are both high, which is the delay
+* after en rises. While powered down they stay open, so the input does not reach the output.
+xhp1 holdb tie vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ nand, light load
+xhp2 holdb en_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ as xhp1
+xhn1 holdb tie hm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ series pair, twice the inverter's NMOS
+xhn2 hm en_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ as xhn1
+xhin hold holdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ drives the NMOS tie gates
+xhip hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ off while powered down, l 0.25 as xb2p
+
 * input to output ties
-xtpn inp tie outp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries the inputs' charge near V_cm
-xtpp inp tieb outp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ does most of it while the nodes are high
-xtnn inn tie outn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xtpn
-xtnp inn tieb outn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xtpp
+xtpn inp hold outp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries the inputs' charge near V_cm
+xtpp inp holdb outp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ does most of it while the nodes are high
+xtnn inn hold outn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xtpn
+xtnp inn holdb outn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xtpp
 
 * differential ties
-* Each pair is shorted too, so that the input to output ties cannot latch the array at
-* high codes, where the loop through them has a gain above one.
+* Each pair is shorted too while the ties are held, so that the input to output ties cannot
+* latch the array at high codes, where the loop through them has a gain above one.
 xtin inp tie inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ differential current only
 xtip inp tieb inn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtin
 xton outp tie outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtin
 xtop outp tieb outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xtin
+
+* off-state shorts
+* While powered down the only path from input to output is Rf, 9 kohm per side at code 15.
+* The nodes sit near vdd then, so plain PMOS devices short each pair, and the output short
+* against Rf sets the isolation.
+xoffi inp en_x inn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 3 dB off the pins, small beside the source's 2 pF
+xoffo outp en_x outn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ -40 dB at code 15, ss_cold and ff_hot, for 0.2 % of the bandwidth
 
 * vbn kick cancel
 * The tails give channel charge back to vbn as they leave triode at wake. This device takes

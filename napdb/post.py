@@ -35,6 +35,13 @@ OFF_WINDOW_S = 1e-6
 HOLD_WINDOW_S = 100e-9
 STARTUP_HZ = 50e6
 STARTUP_SUPPLY_SHARE = 0.9
+ISOLATION_WINDOW_S = 500e-9
+BIAS_BAND = 0.01
+BIAS_SMOOTHING_S = 20e-9
+
+# re-wake after short off times, in the order of the deck
+REWAKE_OFF_S = (20e-9, 45e-9, 70e-9, 150e-9)
+REWAKE_OFF_TOLERANCE_S = 1e-9
 
 # The off windows end this long before en crosses half supply, so that the
 # enable buffer's first charge is not counted as leakage.
@@ -148,8 +155,11 @@ def gain_figures(table, n_in=None):
     return figures
 
 
-def ac_figures(tables):
-    """Bandwidth at codes 15 and 0, and the worse peaking of the two."""
+def ac_figures(tables, loaded=None):
+    """Bandwidth at codes 15 and 0, and the worse peaking of the two.
+
+    loaded is code 15 again with 2 pF on each source leg, for its bandwidth alone.
+    """
     bandwidths, peaks = {}, {}
     for code, table in tables.items():
         if np.any(np.diff(table["frequency"]) <= 0):
@@ -157,7 +167,12 @@ def ac_figures(tables):
         gains_db = db(table["gain"])
         bandwidths[code] = measure.bandwidth(table["frequency"], gains_db, REFERENCE_HZ)
         peaks[code] = measure.peaking(table["frequency"], gains_db, REFERENCE_HZ)
-    return {"bw_mhz": bandwidths[15] / 1e6, "peak_db": worst(peaks), "bw0_mhz": bandwidths[0] / 1e6}
+    figures = {"bw_mhz": bandwidths[15] / 1e6, "peak_db": worst(peaks), "bw0_mhz": bandwidths[0] / 1e6}
+    if loaded is not None:
+        if np.any(np.diff(loaded["frequency"]) <= 0):
+            raise MeasureError("the sweep with source capacitance does not rise in frequency")
+        figures["bw_2pf_mhz"] = measure.bandwidth(loaded["frequency"], db(loaded["gain"]), REFERENCE_HZ) / 1e6
+    return figures
 
 
 def twotone_figures(table):
@@ -194,9 +209,10 @@ def noise_figures(noise, gain):
     return {"en_nv": density * 1e9}
 
 
-def _gain_envelope(time, table, frequency, start):
+def _gain_envelope(time, table, frequency, start, stop=None):
     """Gain from the source in dB over a sliding cycle, with the window centres."""
-    stop = time[-1]
+    if stop is None:
+        stop = time[-1]
     cycles = math.floor(FINAL_S * frequency + 1e-9)
     source = measure.tone_amplitude(time, table["emf"], frequency, stop - cycles / frequency, stop)
     if source <= 0:
@@ -208,12 +224,47 @@ def _gain_envelope(time, table, frequency, start):
     return centres, db(np.maximum(amplitudes, 1e-30) / source)
 
 
+def off_isolation_db(time, table, frequency, stop):
+    """Output tone over source tone in dB, over the whole cycles that end at stop."""
+    cycles = math.floor(ISOLATION_WINDOW_S * frequency + 1e-9)
+    start = stop - cycles / frequency
+    source = measure.tone_amplitude(time, table["emf"], frequency, start, stop)
+    if source <= 0:
+        raise MeasureError("the source carries no tone while powered down")
+    output = measure.tone_amplitude(time, table["out"], frequency, start, stop)
+
+    # a simulated output is never exactly silent, so zero means the column is not the output's
+    if output <= 0:
+        raise MeasureError("the output is exactly zero while powered down")
+    return float(db(output / source))
+
+
+def bias_settling_time(time, current, start):
+    """Time from start until the supply current, averaged over one signal cycle, stays within 1 %."""
+    grid = np.arange(time[0], time[-1], ENVELOPE_STEP_S / 2)
+    if len(grid) < 2:
+        raise MeasureError("the record is too short for the supply current")
+    smooth = np.interp(grid, time, current)
+    span = int(round(BIAS_SMOOTHING_S / (grid[1] - grid[0])))
+    if len(grid) <= 2 * span:
+        raise MeasureError("the record is too short to average the supply current")
+    total = np.concatenate([[0.0], np.cumsum(smooth)])
+    centres = grid[span // 2:len(grid) - span + span // 2 + 1]
+    average = (total[span:] - total[:-span]) / span
+    final = average[centres >= centres[-1] - FINAL_S]
+    level = final.mean()
+    if level <= 0:
+        raise MeasureError("the settled supply current is not positive")
+    return measure.settling_time(centres, 100 * average / level, start, FINAL_S, 100 * BIAS_BAND)
+
+
 def wake_figures(tables):
-    """Worst code's wake-up from en at half supply, off current, active power and held common mode.
+    """Worst code's wake-up from en at half supply, off current, active power, held common mode,
+    isolation while powered down and the time the supply current takes to settle.
 
     The active power counts the bench reference's supply too.
     """
-    times, off, power, hold = {}, {}, {}, {}
+    times, off, power, hold, isolation, bias = {}, {}, {}, {}, {}, {}
     for code, table in tables.items():
         time = table["time"]
         supply = table["supply"][-1]
@@ -225,9 +276,46 @@ def wake_figures(tables):
         before = measure.window_mean(time, table["cm_in"], off_end - HOLD_WINDOW_S, off_end)
         settled = measure.window_mean(time, table["cm_in"], stop - FINAL_S, stop)
         hold[code] = (before - settled) * 1e3
+        isolation[code] = off_isolation_db(time, table, WAKE_HZ, off_end)
+        bias[code] = bias_settling_time(time, table["i_supply"], rise) * 1e9
         centres, gains_db = _gain_envelope(time, table, WAKE_HZ, rise - HOLD_WINDOW_S)
         times[code] = measure.settling_time(centres, gains_db, rise, FINAL_S, BAND_DB) * 1e9
-    return {"t_ns": worst(times), "off_ua": worst(off), "on_mw": worst(power), "vcm_off_mv": largest_magnitude(hold)}
+    return {"t_ns": worst(times), "off_ua": worst(off), "on_mw": worst(power), "vcm_off_mv": largest_magnitude(hold),
+            "off_iso_db": worst(isolation), "bias_ns": worst(bias)}
+
+
+def rewake_figures(tables):
+    """Worst wake-up over codes and off times, and the worse code at each off time.
+
+    Each wake is counted from en rising through half supply, and settles to the
+    gain over the last 200 ns before en falls again (or the record ends).
+    """
+    times = {off: {} for off in REWAKE_OFF_S}
+    for code, table in tables.items():
+        time = table["time"]
+        level = table["en_pin"] / table["supply"][-1]
+        falls = _edges(time, level, rising=False)
+        rises = _edges(time, level, rising=True)
+        if len(falls) != len(REWAKE_OFF_S) or len(rises) != len(REWAKE_OFF_S):
+            raise MeasureError(f"code {code}: en falls {len(falls)} and rises {len(rises)} times, "
+                               f"not {len(REWAKE_OFF_S)} each")
+        ends = falls[1:] + [time[-1] + OFF_GUARD_S]
+        for off, fall, rise, end in zip(REWAKE_OFF_S, falls, rises, ends):
+            if abs(rise - fall - off) > REWAKE_OFF_TOLERANCE_S:
+                raise MeasureError(f"code {code}: en is low for {(rise - fall) * 1e9:.3g} ns where "
+                                   f"{off * 1e9:.3g} ns is expected")
+            centres, gains_db = _gain_envelope(time, table, WAKE_HZ, fall - HOLD_WINDOW_S, end - OFF_GUARD_S)
+            times[off][code] = measure.settling_time(centres, gains_db, rise, FINAL_S, BAND_DB) * 1e9
+    figures = {f"t{round(off * 1e9)}_ns": worst(values) for off, values in times.items()}
+    return {"t_ns": max(figures.values())} | figures
+
+
+def _edges(time, level, rising):
+    """Every time the enable passes half supply in one direction."""
+    side = level > 0.5
+    found = np.flatnonzero(side[:-1] != side[1:])
+    found = [index for index in found if side[index + 1] == rising]
+    return [float(time[i] + (0.5 - level[i]) / (level[i + 1] - level[i]) * (time[i + 1] - time[i])) for i in found]
 
 
 def function_figures(table):
@@ -273,7 +361,7 @@ def figures(bench, folder, n_in=None):
         return gain_figures(read_table(folder / "gain.dat", ["frequency", "code", "gain_emf", "gain_pin"], len(CODES)), n_in)
     if bench == "ac":
         tables = {code: read_table(folder / f"ac_c{code}.dat", ["frequency", "gain"], 10) for code in EDGE_CODES}
-        return ac_figures(tables)
+        return ac_figures(tables, read_table(folder / "ac_c15_2pf.dat", ["frequency", "gain"], 10))
     if bench == "twotone":
         table = read_table(folder / "twotone.dat", ["time", "out", "pin"], 100)
         _check_time(folder / "twotone.dat", table["time"])
@@ -284,6 +372,8 @@ def figures(bench, folder, n_in=None):
     if bench == "wake":
         columns = ["time", "out", "emf", "cm_in", "en_pin", "supply", "i_supply", "p_total"]
         return wake_figures(_tables(folder, "wake", EDGE_CODES, columns, 100))
+    if bench == "rewake":
+        return rewake_figures(_tables(folder, "rewake", EDGE_CODES, ["time", "out", "emf", "en_pin", "supply"], 100))
     if bench == "function":
         columns = ["time", "out", "emf", "g0", "g1", "g2", "g3", "supply"]
         table = read_table(folder / "function.dat", columns, 100)
@@ -296,7 +386,7 @@ def figures(bench, folder, n_in=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m napdb.post", description="Print a bench's figures from the data that its deck wrote.")
-    parser.add_argument("bench", choices=["gain", "ac", "twotone", "noise", "wake", "function", "startup"])
+    parser.add_argument("bench", choices=["gain", "ac", "twotone", "noise", "wake", "rewake", "function", "startup"])
     parser.add_argument("--folder", help="the run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--n-in", type=float, help="input-side null cells, to fit N_load + k (gain only)")
     args = parser.parse_args(argv)

@@ -144,6 +144,29 @@ def test_ac_keeps_each_codes_bandwidth_and_the_worse_peak(peaked):
         assert figures["bw_mhz"] > 800
 
 
+def test_ac_takes_the_bandwidth_with_source_capacitance_from_its_own_sweep():
+    tables = {0: _response(500e6), 15: _response(300e6)}
+    figures = post.ac_figures(tables, _response(240e6))
+    assert figures["bw_2pf_mhz"] == pytest.approx(240 * np.sqrt((1 + (20 / 240) ** 2) * 10 ** 0.3 - 1), rel=3e-3)
+    assert figures["bw_mhz"] == pytest.approx(300 * np.sqrt((1 + (20 / 300) ** 2) * 10 ** 0.3 - 1), rel=3e-3)
+
+
+def test_ac_command_needs_the_sweep_with_source_capacitance(tmp_path, capsys):
+    for code, pole in ((0, 500e6), (15, 300e6)):
+        _write(tmp_path / f"ac_c{code}.dat", _response(pole))
+    code, out, err = _run(capsys, "ac", "--folder", str(tmp_path))
+    assert code != 0 and out == "" and "ac_c15_2pf.dat is missing" in err
+    _write(tmp_path / "ac_c15_2pf.dat", _response(240e6))
+    code, out, err = _run(capsys, "ac", "--folder", str(tmp_path))
+    assert code == 0, err
+    assert _figures(out)["bw_2pf_mhz"] == pytest.approx(240 * np.sqrt((1 + (20 / 240) ** 2) * 10 ** 0.3 - 1), rel=3e-3)
+
+    # a garbled sweep must fail
+    (tmp_path / "ac_c15_2pf.dat").write_text((CASES / "garbled.dat").read_text())
+    code, out, err = _run(capsys, "ac", "--folder", str(tmp_path))
+    assert code != 0 and out == ""
+
+
 # Two-tone bench
 
 def _twotone(pin_volts=15e-3, lower_dbc=-57.0, upper_dbc=-52.0):
@@ -182,19 +205,22 @@ def test_noise_is_output_noise_over_gain():
 
 # Wake bench
 
-def _wake(tau, off_amps, hold_volts, watts, gain=2.9):
+def _wake(tau, off_amps, hold_volts, watts, gain=2.9, isolation_db=-40.0, bias_tau=80e-9):
     time = np.arange(0.95e-6, 3e-6 + 1e-13, 0.5e-9)
     on = time >= 2e-6
     after = np.maximum(time - 2e-6, 0)
     emf = 10e-3 * np.sin(2 * np.pi * 50e6 * time)
+
+    # the supply current starts 20 % low and carries a ripple at twice the tone
+    current = watts / 1.8 * (1 - 0.2 * np.exp(-after / bias_tau)) * (1 + 0.02 * np.sin(2 * np.pi * 100e6 * time))
     return {
         "time": time,
-        "out": np.where(on, gain * (1 - np.exp(-after / tau)), 0.0) * emf,
+        "out": np.where(on, gain * (1 - np.exp(-after / tau)), 10 ** (isolation_db / 20)) * emf,
         "emf": emf,
         "cm_in": np.where(on, 0.9, 0.9 + hold_volts),
         "en_pin": 1.8 * np.clip((time - 2e-6) / 0.2e-9, 0, 1),
         "supply": np.full_like(time, 1.8),
-        "i_supply": np.where(on, watts / 1.8, off_amps),
+        "i_supply": np.where(on, current, off_amps),
         "p_total": np.where(on, watts, 1.8 * off_amps),
     }
 
@@ -206,12 +232,51 @@ def _settle(tau):
 @pytest.mark.parametrize("slow", [0, 15])
 def test_wake_takes_the_worse_code(slow):
     fast = 15 - slow
-    tables = {slow: _wake(30e-9, 1.5e-6, -8e-3, 2.5e-3), fast: _wake(15e-9, 0.4e-6, 5e-3, 2.6e-3)}
+    tables = {slow: _wake(30e-9, 1.5e-6, -8e-3, 2.5e-3, isolation_db=-33.0, bias_tau=50e-9),
+              fast: _wake(15e-9, 0.4e-6, 5e-3, 2.6e-3, isolation_db=-41.0, bias_tau=90e-9)}
     figures = post.wake_figures(tables)
     assert figures["t_ns"] == pytest.approx(_settle(30e-9), abs=2)
     assert figures["off_ua"] == pytest.approx(1.5, rel=1e-3)
     assert figures["on_mw"] == pytest.approx(2.6, rel=1e-3)
     assert figures["vcm_off_mv"] == pytest.approx(-8.0, abs=0.01)
+    assert figures["off_iso_db"] == pytest.approx(-33.0, abs=0.01)
+
+    # 20 % down to 1 % takes ln 20 time constants
+    assert figures["bias_ns"] == pytest.approx(90 * np.log(20), abs=1)
+
+
+def test_isolation_is_taken_while_powered_down():
+    # the tone at the output is -20 dB up to 1.45 us and -35 dB from there until en rises
+    table = _wake(20e-9, 1e-6, 0.0, 2.5e-3, isolation_db=-35.0)
+    early = table["time"] < 1.45e-6
+    table["out"] = np.where(early, 10 ** (-20 / 20) * table["emf"], table["out"])
+    assert post.off_isolation_db(table["time"], table, 50e6, 1.998e-6) == pytest.approx(-35.0, abs=0.01)
+    assert post.off_isolation_db(table["time"], table, 50e6, 1.45e-6) == pytest.approx(-20.0, abs=0.01)
+
+
+def test_isolation_refuses_a_silent_output():
+    table = _wake(20e-9, 1e-6, 0.0, 2.5e-3)
+    table["out"] = np.where(table["time"] < 2e-6, 0.0, table["out"])
+    with pytest.raises(MeasureError, match="exactly zero"):
+        post.wake_figures({0: table, 15: _wake(20e-9, 1e-6, 0.0, 2.5e-3)})
+
+
+def test_bias_settling_counts_from_en_rising():
+    table = _wake(20e-9, 1e-6, 0.0, 2.5e-3, bias_tau=60e-9)
+    assert post.bias_settling_time(table["time"], table["i_supply"], 2e-6) * 1e9 == pytest.approx(60 * np.log(20), abs=1)
+
+    # a current that falls towards its final value settles in the same time
+    falling = np.where(table["time"] >= 2e-6, 2 * table["i_supply"][-1] - table["i_supply"], table["i_supply"])
+    assert post.bias_settling_time(table["time"], falling, 2e-6) * 1e9 == pytest.approx(60 * np.log(20), abs=1.5)
+
+
+def test_bias_settling_refuses_a_current_still_moving():
+    table = _wake(20e-9, 1e-6, 0.0, 2.5e-3)
+
+    # a drift of 15 % per us moves it 3 % over the final 200 ns
+    table["i_supply"] = table["i_supply"] * (1 + 0.15e6 * np.maximum(table["time"] - 2e-6, 0))
+    with pytest.raises(MeasureError, match="had not settled"):
+        post.bias_settling_time(table["time"], table["i_supply"], 2e-6)
 
 
 def test_wake_refuses_an_amplifier_that_never_turned_off():
@@ -238,6 +303,66 @@ def test_wake_files_round_trip(tmp_path, capsys):
     text = (tmp_path / "wake_c15.dat").read_text()
     (tmp_path / "wake_c15.dat").write_text(text[: len(text) // 2])
     code, out, err = _run(capsys, "wake", "--folder", str(tmp_path))
+    assert code != 0 and out == ""
+
+
+# Re-wake bench
+
+REWAKE_FALLS = (50e-9, 570e-9, 1115e-9, 1685e-9)
+
+
+def _rewake(taus, offs=(20e-9, 45e-9, 70e-9, 150e-9)):
+    """Enable low for each off time, with the gain recovering at its own time constant."""
+    time = np.arange(0, 2335e-9 + 1e-13, 0.5e-9)
+    emf = 10e-3 * np.sin(2 * np.pi * 50e6 * time)
+    gain = np.full_like(time, 2.9)
+    en_pin = np.full_like(time, 1.8)
+    for fall, off, tau in zip(REWAKE_FALLS, offs, taus):
+        rise = fall + off
+        en_pin -= 1.8 * (np.clip((time - fall) / 0.2e-9, 0, 1) - np.clip((time - rise) / 0.2e-9, 0, 1))
+        after = time - rise
+        gain = np.where((time >= fall) & (time < rise), 1e-3, gain)
+        gain = np.where(after >= 0, 2.9 * (1 - np.exp(-np.maximum(after, 0) / tau)) + 1e-3 * np.exp(-np.maximum(after, 0) / tau), gain)
+    return {"time": time, "out": gain * emf, "emf": emf, "en_pin": en_pin, "supply": np.full_like(time, 1.8)}
+
+
+@pytest.mark.parametrize("slow", [0, 15])
+def test_rewake_takes_the_worst_code_and_off_time(slow):
+    tables = {slow: _rewake((20e-9, 45e-9, 25e-9, 22e-9)), 15 - slow: _rewake((30e-9, 20e-9, 35e-9, 20e-9))}
+    figures = post.rewake_figures(tables)
+    assert figures["t_ns"] == pytest.approx(_settle(45e-9), abs=2.5)
+    assert figures["t20_ns"] == pytest.approx(_settle(30e-9), abs=2.5)
+    assert figures["t45_ns"] == pytest.approx(_settle(45e-9), abs=2.5)
+    assert figures["t70_ns"] == pytest.approx(_settle(35e-9), abs=2.5)
+    assert figures["t150_ns"] == pytest.approx(_settle(22e-9), abs=2.5)
+
+
+def test_rewake_refuses_the_wrong_off_time():
+    table = _rewake((10e-9,) * 4, offs=(20e-9, 45e-9, 90e-9, 150e-9))
+    with pytest.raises(MeasureError, match="low for 90 ns"):
+        post.rewake_figures({0: table, 15: _rewake((10e-9,) * 4)})
+
+
+def test_rewake_refuses_an_enable_that_never_fell():
+    table = _rewake((10e-9,) * 4)
+    table["en_pin"] = np.full_like(table["time"], 1.8)
+    with pytest.raises(MeasureError, match="falls 0"):
+        post.rewake_figures({0: table, 15: table})
+
+
+def test_rewake_files_round_trip(tmp_path, capsys):
+    _write(tmp_path / "rewake_c0.dat", _rewake((20e-9,) * 4))
+    code, out, err = _run(capsys, "rewake", "--folder", str(tmp_path))
+    assert code != 0 and out == "" and "rewake_c15.dat is missing" in err
+    _write(tmp_path / "rewake_c15.dat", _rewake((10e-9,) * 4))
+    code, out, err = _run(capsys, "rewake", "--folder", str(tmp_path))
+    assert code == 0, err
+    assert _figures(out)["t_ns"] == pytest.approx(_settle(20e-9), abs=2.5)
+
+    # a file cut short must fail
+    text = (tmp_path / "rewake_c0.dat").read_text()
+    (tmp_path / "rewake_c0.dat").write_text(text[: len(text) // 3])
+    code, out, err = _run(capsys, "rewake", "--folder", str(tmp_path))
     assert code != 0 and out == ""
 
 
