@@ -21,7 +21,7 @@ xd2p tie tieb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4
 * delay reset
 * The delay capacitor is charged to vdd within a few ns of en falling, so that however short
 * the off time, the ties are held for the whole delay at the next wake.
-xrst dly en_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 ns into the 290 fF at ss_cold
+xrst dly en_x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dly at 90 % within 6 ns of en falling at ss_cold, so 10 ns off still gives the whole hold
 
 * hold gate
 * The input to output ties close only while en_x and tie are both high, which is the delay
