@@ -50,7 +50,25 @@ signoff:
 
 test: pytest signoff
 
-layout drc lvs pex model datasheet:
+# drawn gain array
+ARRAY_CONFIG := signoff/napdb_array.toml
+MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE   ?= $(PYTHON)
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/napdb_array.tcl
+	$(PYTHON_EXE) layout/napdb_array_png.py
+
+drc:
+	signoff run $(ARRAY_CONFIG) --only drc -j 2 --out build/runs/drc
+
+lvs:
+	signoff run $(ARRAY_CONFIG) --only lvs -j 2 --out build/runs/lvs
+
+pex:
+	signoff extract $(ARRAY_CONFIG) napdb_array
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -41,6 +41,4 @@ xnload_2 inp inn outp outn vss vbn en_x vdd vss napdb_cell
 xnload_3 inp inn outp outn vss vbn en_x vdd vss napdb_cell
 xnload_4 inp inn outp outn vss vbn en_x vdd vss napdb_cell
 
-* estimated wiring
-xwires inp inn outp outn vbn en_x vss napdb_array_wires
 .ends napdb_array

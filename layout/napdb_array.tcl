@@ -1,0 +1,529 @@
+# napdb gain array layout
+
+# device sizes, as in cells/napdb_cell.spice
+set inv_n_w 0.42;    set inv_n_l 0.15
+set inv_p_w 0.84;    set inv_p_l 0.25
+set switch_n_w 4;    set switch_n_l 0.15
+set switch_p_w 6;    set switch_p_l 0.35
+set pair_n_w 8;      set pair_n_l 0.35;  set pair_n_nf 2
+set pair_p_w 8;      set pair_p_l 0.35;  set pair_p_nf 2
+set upper_w 8.8;     set upper_l 0.35;   set upper_nf 2
+set lower_w 8;       set lower_l 0.35;   set lower_nf 2
+set tail_w 21;       set tail_l 1;       set tail_nf 3
+set foot_w 4.2;      set foot_l 0.15;    set foot_nf 3
+set rf_w 0.35;       set rf_l 200;       set rf_nx 4
+
+# wiring pitches and clearances (um)
+set grid 0.005
+set margin 1.0
+set track_pitch 0.8
+set track_width 0.34
+set lane_pitch 0.7
+set lane_width 0.34
+set drop_pitch 0.5
+set gate_offset 0.44
+set run_gap 1.5
+set device_gap 0.3
+set band_gap 0.8
+
+set build build/layout
+file delete -force $build/mag
+file mkdir $build/mag
+addpath $build/mag
+drc off
+
+# Each unit device: instance, model, total width, length, fingers, drain, gate, source.
+set nmos_run [list \
+  [list xinvn sky130_fd_pr__nfet_01v8     $inv_n_w    $inv_n_l    1         an   a    vss] \
+  [list xsain sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1         inp  a    ga] \
+  [list xsaon sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1         outn an   ga] \
+  [list xsbin sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1         inn  a    gb] \
+  [list xsbon sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1         outp an   gb] \
+  [list xna   sky130_fd_pr__nfet_01v8_lvt $pair_n_w   $pair_n_l   $pair_n_nf outn ga   s] \
+  [list xnb   sky130_fd_pr__nfet_01v8_lvt $pair_n_w   $pair_n_l   $pair_n_nf outp gb   s] \
+  [list xabua sky130_fd_pr__nfet_01v8_lvt $upper_w    $upper_l    $upper_nf vdd  ga   xa] \
+  [list xabla sky130_fd_pr__nfet_01v8_lvt $lower_w    $lower_l    $lower_nf xa   gb   s] \
+  [list xablb sky130_fd_pr__nfet_01v8_lvt $lower_w    $lower_l    $lower_nf xb   ga   s] \
+  [list xabub sky130_fd_pr__nfet_01v8_lvt $upper_w    $upper_l    $upper_nf vdd  gb   xb] \
+  [list xfoot sky130_fd_pr__nfet_01v8     $foot_w     $foot_l     $foot_nf  s    en_x f] \
+  [list xtail sky130_fd_pr__nfet_01v8     $tail_w     $tail_l     $tail_nf  f    vbn  vss] \
+]
+set pmos_run [list \
+  [list xinvp sky130_fd_pr__pfet_01v8     $inv_p_w    $inv_p_l    1          an   a    vdd] \
+  [list xsaip sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          inp  an   ga] \
+  [list xsaop sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          outn a    ga] \
+  [list xsbip sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          inn  an   gb] \
+  [list xsbop sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          outp a    gb] \
+  [list xpa   sky130_fd_pr__pfet_01v8_lvt $pair_p_w   $pair_p_l   $pair_p_nf outn ga   vdd] \
+  [list xpb   sky130_fd_pr__pfet_01v8_lvt $pair_p_w   $pair_p_l   $pair_p_nf outp gb   vdd] \
+]
+
+# Channel tracks from the bottom, mirror-symmetric about the middle. Shared
+# tracks run the full cell width and join the neighbours by abutment.
+set tracks {vss outp vbn inp a ga xa s f xb gb an inn en_x outn vdd}
+set shared {vss outp vbn inp inn en_x outn vdd}
+
+# Vertical metal4 lanes in every column, left to right
+set lanes {g0 g1 g2 g3 vdd vss}
+
+# Array sites: row 0 at the bottom, columns 0 and 10 hold dummy cells.
+# 0 to 3 are bits g0 to g3, i and l the input and load null cells, d a dummy.
+set floorplan {
+  {d i g3 l g2 g1 g3 i g3 i d}
+  {d l g3 g2 i g0 l g2 g3 l d}
+  {d i g3 i g3 g1 g2 l g3 i d}
+}
+set floorplan [lreverse $floorplan]
+
+# helpers
+proc on_grid {value} {
+  global grid
+  return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc paint_rect {x0 y0 x1 y1 layer} {
+  box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+  paint $layer
+}
+
+# Paint a via with its metal pads, each stretched along h or v where the
+# kit asks for a larger enclosure on one pair of sides.
+proc paint_via {type x y {lower v} {upper v}} {
+  set rule [dict get {
+    mcon {0.085 locali 0.0 0.0 metal1 0.03 0.06}
+    via1 {0.13 metal1 0.0 0.03 metal2 0.0 0.03}
+    via2 {0.14 metal2 0.0 0.045 metal3 0.025 0.0}
+    via3 {0.16 metal3 0.0 0.03 metal4 0.005 0.0}
+  } $type]
+  lassign $rule half bottom_layer bottom_all bottom_one top_layer top_all top_one
+  foreach layer [list $bottom_layer $top_layer] all [list $bottom_all $top_all] \
+          one [list $bottom_one $top_one] dir [list $lower $upper] {
+    if {$layer eq "locali"} continue
+    set hx [expr {$half + $all + ($dir eq "h" ? $one : 0.0)}]
+    set hy [expr {$half + $all + ($dir eq "v" ? $one : 0.0)}]
+    paint_rect [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] $layer
+  }
+  paint_rect [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $type
+}
+
+proc place {cell x y {orient 0}} {
+  box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+  getcell $cell $orient child 0 0 parent [on_grid $x]um [on_grid $y]um
+}
+
+# Read back a drawn cell's rectangles (um) by layer.
+proc read_rects {cell} {
+  global build
+  set handle [open $build/mag/$cell.mag]
+  set scale 0.01
+  set layer ""
+  set rects [dict create]
+  while {[gets $handle line] >= 0} {
+    if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+      set scale [expr {0.01 * $num / $den}]
+    } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+    } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+      dict lappend rects $layer [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] \
+                                     [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
+    }
+  }
+  close $handle
+  return $rects
+}
+
+proc bbox_of {rect_list} {
+  set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+  foreach r $rect_list {
+    lassign $r a b c d
+    set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+    set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+  }
+  return [list $x0 $y0 $x1 $y1]
+}
+
+proc touching {r s} {
+  lassign $r a b c d
+  lassign $s e f g h
+  return [expr {$a <= $g && $e <= $c && $b <= $h && $f <= $d}]
+}
+
+# Merge touching rectangles into shapes and return each shape's box.
+proc shapes {rect_list} {
+  set groups {}
+  foreach r $rect_list {
+    set merged [list $r]
+    set rest {}
+    foreach group $groups {
+      set hit 0
+      foreach s $group {
+        foreach m $merged { if {[touching $m $s]} { set hit 1; break } }
+        if {$hit} break
+      }
+      if {$hit} { set merged [concat $merged $group] } else { lappend rest $group }
+    }
+    set groups [concat $rest [list $merged]]
+  }
+  set boxes {}
+  foreach group $groups { lappend boxes [bbox_of $group] }
+  return $boxes
+}
+
+proc layer_rects {rects names} {
+  set out {}
+  foreach name $names {
+    if {[dict exists $rects $name]} { set out [concat $out [dict get $rects $name]] }
+  }
+  return $out
+}
+
+# Draw one transistor from the kit generator and find its terminals.
+proc draw_mos {cell model width length fingers} {
+  global build
+  load $cell
+  box values 0 0 0 0
+  set finger_w [expr {$width / $fingers}]
+  set params [dict merge [sky130::${model}_defaults] \
+    [list w $finger_w l $length nf $fingers topc 1 botc 0 guard 1 viagb 100 full_metal 1]]
+  sky130::${model}_draw $params
+  save $build/mag/$cell
+
+  set rects [read_rects $cell]
+  set tap [bbox_of [layer_rects $rects {psubdiff psubdiffcont nsubdiff nsubdiffcont mvpsubdiff}]]
+  set all {}
+  dict for {layer list} $rects { if {$layer ne "checkpaint"} { set all [concat $all $list] } }
+  set diff [bbox_of [layer_rects $rects {ndiff pdiff ndiffc pdiffc}]]
+  lassign $diff dx0 dy0 dx1 dy1
+  set stripes {}
+  set gates {}
+  foreach shape [shapes [layer_rects $rects {metal1 viali}]] {
+    lassign $shape x0 y0 x1 y1
+    if {$y0 >= $dy1} {
+      lappend gates $shape
+    } elseif {$y1 <= $dy0 && $y0 > [lindex $tap 1] + 0.3} {
+      lappend gates $shape
+    } elseif {$y0 < $dy1 && $y1 > $dy0} {
+      lappend stripes [list [expr {($x0 + $x1) / 2.0}] $y1]
+    }
+  }
+  set stripes [lsort -real -index 0 $stripes]
+  return [dict create tap $tap full [bbox_of $all] stripes $stripes gates $gates]
+}
+
+# Draw Rf as one folded generator instance and find its two end contacts.
+proc draw_rf {cell} {
+  global build rf_w rf_l rf_nx
+  load $cell
+  box values 0 0 0 0
+  set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+    [list w $rf_w l [expr {double($rf_l) / $rf_nx}] nx $rf_nx snake 1 guard 1]]
+  sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+  save $build/mag/$cell
+  set rects [read_rects $cell]
+  set all {}
+  dict for {layer list} $rects { if {$layer ne "checkpaint"} { set all [concat $all $list] } }
+  return [dict create full [bbox_of $all] ends [layer_rects $rects xpolycontact]]
+}
+
+# unit devices
+set devices [dict create]
+foreach dev [concat $nmos_run $pmos_run] {
+  lassign $dev name model width length fingers
+  dict set devices $name [draw_mos napdb_$name $model $width $length $fingers]
+}
+set rf [draw_rf napdb_rf]
+
+# cell floorplan
+# The left zone carries the lanes and the Rf drops, so no device column
+# reaches there from below.
+set zone_width [expr {[llength $lanes] * $lane_pitch}]
+set lane_x {}
+for {set i 0} {$i < [llength $lanes]} {incr i} {
+  lappend lane_x [expr {$margin + ($i + 0.5) * $lane_pitch}]
+}
+set row_y [expr {$margin + 0.2}]
+
+set x [expr {$margin + $zone_width + 0.5}]
+set placed {}
+set run_left [dict create]
+set run_right [dict create]
+foreach {kind run} [list nmos $nmos_run pmos $pmos_run] {
+  if {$kind eq "pmos"} { set x [expr {$x + $run_gap}] }
+  dict set run_left $kind $x
+  foreach dev $run {
+    set name [lindex $dev 0]
+    lassign [dict get $devices $name tap] tx0 ty0 tx1 ty1
+    set ox [expr {$x - $tx0}]
+    set oy [expr {$row_y - $ty0}]
+    lappend placed [list $dev $kind $ox $oy]
+    set x [expr {$x + $tx1 - $tx0 + $device_gap}]
+  }
+  set x [expr {$x - $device_gap}]
+  dict set run_right $kind $x
+}
+set rows_right $x
+
+set device_top 0
+foreach item $placed {
+  lassign $item dev kind ox oy
+  lassign [dict get $devices [lindex $dev 0] full] fx0 fy0 fx1 fy1
+  set device_top [expr {max($device_top, $oy + $fy1)}]
+}
+set channel_y [expr {$device_top + 0.6}]
+set track_y [dict create]
+set i 0
+foreach net $tracks {
+  dict set track_y $net [expr {$channel_y + $i * $track_pitch}]
+  incr i
+}
+set channel_top [expr {$channel_y + ([llength $tracks] - 1) * $track_pitch + $track_width / 2.0}]
+
+lassign [dict get $rf full] rx0 ry0 rx1 ry1
+set rf_left [expr {$margin + $zone_width}]
+set rf_height [expr {$rx1 - $rx0}]
+set rf_length [expr {$ry1 - $ry0}]
+set rf_y0 [expr {$channel_top + $band_gap}]
+set cell_width [on_grid [expr {max($rows_right, $rf_left + $rf_length) + $margin}]]
+set cell_height [on_grid [expr {$rf_y0 + 2 * $rf_height + $band_gap + $margin}]]
+
+# Draw the unit cell, or its dummy whose every device is shorted to its body.
+proc draw_unit {cell mode} {
+  global placed devices rf tracks shared track_y track_width gate_offset
+  global cell_width cell_height lane_x run_left run_right row_y rf_left rf_y0 rf_height
+  global drop_pitch margin
+  load $cell
+  set columns {}
+
+  # place the transistors
+  foreach item $placed {
+    lassign $item dev kind ox oy
+    lassign $dev name model width length fingers drain gate source
+    place napdb_$name $ox $oy
+    if {$mode eq "dummy"} {
+      set body [expr {$kind eq "nmos" ? "vss" : "vdd"}]
+      set drain $body; set gate $body; set source $body
+    }
+
+    # source and drain stripes
+    set index 0
+    foreach stripe [dict get $devices $name stripes] {
+      lassign $stripe sx top
+      set sx [expr {$ox + $sx}]
+      set top [expr {$oy + $top}]
+      paint_rect [expr {$sx - 0.13}] [expr {$top - 0.32}] [expr {$sx + 0.13}] $top metal1
+      paint_via via1 $sx [expr {$top - 0.16}]
+      lappend columns [list $sx [expr {$top - 0.32}] [expr {$index % 2 ? $drain : $source}]]
+      incr index
+    }
+
+    # gate bars and column
+    set gx [expr {$ox + [lindex [lindex [dict get $devices $name stripes] end] 0] + $gate_offset}]
+    set gate_bottom 1e9
+    set bars [dict create]
+    foreach pad [dict get $devices $name gates] {
+      lassign $pad x0 y0 x1 y1
+      dict lappend bars [list $y0 $y1] $x0
+    }
+    dict for {span starts} $bars {
+      lassign $span y0 y1
+      set y0 [expr {$oy + $y0}]; set y1 [expr {$oy + $y1}]
+      set x0 [expr {$ox + [lindex [lsort -real $starts] 0]}]
+      paint_rect $x0 $y0 [expr {$gx + 0.16}] $y1 metal1
+      set yc [expr {($y0 + $y1) / 2.0}]
+      paint_via via1 $gx $yc h v
+      set gate_bottom [expr {min($gate_bottom, $yc - 0.16)}]
+    }
+    lappend columns [list $gx $gate_bottom $gate]
+  }
+
+  # tap rails along the ring bottoms
+  foreach kind {nmos pmos} net {vss vdd} {
+    set x0 [dict get $run_left $kind]
+    set x1 [dict get $run_right $kind]
+    paint_rect $x0 [expr {$row_y - 0.03}] $x1 [expr {$row_y + 0.2}] metal1
+    set cx [expr {$x0 + 0.18}]
+    paint_via via1 $cx [expr {$row_y + 0.085}] h v
+    lappend columns [list $cx [expr {$row_y + 0.085 - 0.16}] $net]
+  }
+
+  # Rf pair, folded segments horizontal, both ends at the left
+  set ends {}
+  if {$mode ne "dummy"} {
+    lassign [dict get $rf full] rx0 ry0 rx1 ry1
+    foreach k {0 1} nets {{outn ga} {outp gb}} {
+      set ox [expr {$rf_left - $ry0}]
+      set oy [expr {$rf_y0 + $k * $rf_height + $rx1}]
+      place napdb_rf $ox $oy 90
+      set terminals {}
+      foreach contact [dict get $rf ends] {
+        lassign $contact cx0 cy0 cx1 cy1
+        # rotation by 90: (x, y) becomes (y, -x)
+        lappend terminals [list [expr {$ox + $cy0}] [expr {$oy - ($cx0 + $cx1) / 2.0}]]
+      }
+      set terminals [lsort -real -index 1 $terminals]
+      foreach terminal $terminals net $nets {
+        lappend ends [concat $terminal $net]
+      }
+    }
+  }
+  set ends [lsort -real -decreasing -index 1 $ends]
+  set dx [expr {$margin + 0.3}]
+  foreach end $ends {
+    lassign $end ex ey net
+    paint_rect [expr {$ex - 0.2}] [expr {$ey - 0.175}] $ex [expr {$ey + 0.175}] locali
+    paint_via mcon [expr {$ex - 0.1}] $ey h h
+    paint_rect [expr {$ex - 0.215}] [expr {$ey - 0.175}] [expr {$ex + 0.4}] [expr {$ey + 0.175}] metal1
+    paint_via via1 [expr {$ex + 0.2}] $ey h h
+    paint_rect [expr {$dx - 0.13}] [expr {$ey - 0.13}] [expr {$ex + 0.36}] [expr {$ey + 0.13}] metal2
+    set ty [dict get $track_y $net]
+    paint_rect [expr {$dx - 0.13}] [expr {$ty - 0.19}] [expr {$dx + 0.13}] [expr {$ey + 0.13}] metal2
+    paint_via via2 $dx $ty
+    lappend columns [list $dx $ty $net]
+    set dx [expr {$dx + $drop_pitch}]
+  }
+
+  # columns up to their tracks
+  set span [dict create]
+  foreach column $columns {
+    lassign $column cx bottom net
+    set ty [dict get $track_y $net]
+    if {$bottom < $ty} {
+      paint_rect [expr {$cx - 0.13}] $bottom [expr {$cx + 0.13}] [expr {$ty + 0.19}] metal2
+      paint_via via2 $cx $ty
+    }
+    dict lappend span $net $cx
+  }
+  foreach x $lane_x { dict lappend span a $x }
+
+  # channel tracks
+  foreach net $tracks {
+    set ty [dict get $track_y $net]
+    if {[lsearch $shared $net] >= 0} {
+      set x0 0; set x1 $cell_width
+    } elseif {[dict exists $span $net] && $mode ne "dummy"} {
+      set xs [lsort -real [dict get $span $net]]
+      set x0 [expr {[lindex $xs 0] - 0.3}]
+      set x1 [expr {[lindex $xs end] + 0.3}]
+    } else {
+      continue
+    }
+    paint_rect $x0 [expr {$ty - $track_width / 2.0}] $x1 [expr {$ty + $track_width / 2.0}] metal3
+  }
+
+  # fixed outline for abutment
+  box values 0 0 [on_grid $cell_width]um [on_grid $cell_height]um
+  property FIXED_BBOX "0 0 [expr {round($cell_width / 0.005)}] [expr {round($cell_height / 0.005)}]"
+}
+
+draw_unit napdb_cell active
+save $build/mag/napdb_cell
+draw_unit napdb_dummy dummy
+save $build/mag/napdb_dummy
+
+# array
+load napdb_array
+set rows [llength $floorplan]
+set cols [llength [lindex $floorplan 0]]
+set array_width [expr {$cols * $cell_width}]
+set array_height [expr {$rows * $cell_height}]
+set lane_of [dict create g0 g0 g1 g1 g2 g2 g3 g3 i vdd l vss]
+
+for {set r 0} {$r < $rows} {incr r} {
+  for {set c 0} {$c < $cols} {incr c} {
+    set site [lindex $floorplan $r $c]
+    set x [expr {$c * $cell_width}]
+    set y [expr {$r * $cell_height}]
+    if {$site eq "d"} {
+      place napdb_dummy $x $y
+    } else {
+      place napdb_cell $x $y
+      set lane [lsearch $lanes [dict get $lane_of $site]]
+      paint_via via3 [expr {$x + [lindex $lane_x $lane]}] [expr {$y + [dict get $track_y a]}] h v
+    }
+    foreach net {vdd vss} {
+      set lane [lsearch $lanes $net]
+      paint_via via3 [expr {$x + [lindex $lane_x $lane]}] [expr {$y + [dict get $track_y $net]}] h v
+    }
+  }
+}
+
+# header lines for the mode and supply lanes
+set header_y [expr {$array_height + 1.0}]
+set header_pitch 1.0
+for {set c 0} {$c < $cols} {incr c} {
+  set i 0
+  foreach lane $lanes x $lane_x {
+    set lx [expr {$c * $cell_width + $x}]
+    set hy [expr {$header_y + $i * $header_pitch}]
+    paint_rect [expr {$lx - $lane_width / 2.0}] 0 [expr {$lx + $lane_width / 2.0}] [expr {$hy + 0.19}] metal4
+    paint_via via3 $lx $hy h v
+    incr i
+  }
+}
+set i 0
+foreach lane $lanes {
+  set hy [expr {$header_y + $i * $header_pitch}]
+  paint_rect -0.5 [expr {$hy - 0.2}] [expr {$array_width + 0.5}] [expr {$hy + 0.2}] metal3
+  paint_rect -0.5 [expr {$hy - 0.2}] 0.0 [expr {$hy + 0.2}] metal3
+  box values [on_grid -0.4]um [on_grid [expr {$hy - 0.15}]]um [on_grid -0.1]um [on_grid [expr {$hy + 0.15}]]um
+  label $lane c metal3
+  incr i
+}
+set header_top [expr {$header_y + ([llength $lanes] - 1) * $header_pitch + 0.2}]
+
+# edge straps for the signal buses, left and right
+set straps {inp inn outp outn vbn en_x}
+foreach side {left right} {
+  set i 0
+  foreach net $straps {
+    if {$side eq "left"} {
+      set sx [expr {-1.5 - $i * $lane_pitch}]
+    } else {
+      set sx [expr {$array_width + 1.5 + $i * $lane_pitch}]
+    }
+    paint_rect [expr {$sx - $lane_width / 2.0}] [expr {[dict get $track_y $net] - 0.19}] \
+               [expr {$sx + $lane_width / 2.0}] [expr {($rows - 1) * $cell_height + [dict get $track_y $net] + 0.19}] metal4
+    for {set r 0} {$r < $rows} {incr r} {
+      set ty [expr {$r * $cell_height + [dict get $track_y $net]}]
+      if {$side eq "left"} {
+        paint_rect [expr {$sx - 0.2}] [expr {$ty - $track_width / 2.0}] 0 [expr {$ty + $track_width / 2.0}] metal3
+      } else {
+        paint_rect $array_width [expr {$ty - $track_width / 2.0}] [expr {$sx + 0.2}] [expr {$ty + $track_width / 2.0}] metal3
+      }
+      paint_via via3 $sx $ty h v
+    }
+    if {$side eq "left"} {
+      set ly [expr {[dict get $track_y $net] + 0.0}]
+      box values [on_grid [expr {$sx - 0.15}]]um [on_grid [expr {$ly - 0.15}]]um [on_grid [expr {$sx + 0.15}]]um [on_grid [expr {$ly + 0.15}]]um
+      label $net c metal4
+    }
+    incr i
+  }
+}
+
+# substrate ring around the array, tied to vss
+set ring_margin 2.0
+set ring_x0 [expr {-1.5 - [llength $straps] * $lane_pitch - $ring_margin}]
+set ring_x1 [expr {$array_width - $ring_x0}]
+set ring_y0 [expr {-$ring_margin}]
+set ring_y1 [expr {$header_top + $ring_margin}]
+box values [on_grid [expr {($ring_x0 + $ring_x1) / 2.0}]]um [on_grid [expr {($ring_y0 + $ring_y1) / 2.0}]]um \
+           [on_grid [expr {($ring_x0 + $ring_x1) / 2.0}]]um [on_grid [expr {($ring_y0 + $ring_y1) / 2.0}]]um
+set ring_params [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc \
+  sub_type psub guard_sub_type psub full_metal 1 viagb 100 viagt 100}]
+sky130::guard_ring [expr {$ring_x1 - $ring_x0}] [expr {$ring_y1 - $ring_y0}] $ring_params
+
+# Tie the ring's top side down to the vss header line.
+set vss_lane [lsearch $lanes vss]
+set vss_y [expr {$header_y + $vss_lane * $header_pitch}]
+foreach tx [list [expr {$ring_x0 + 3.0}] [expr {$ring_x1 - 3.0}]] {
+  paint_via via1 $tx $ring_y1 h v
+  paint_rect [expr {$tx - 0.13}] [expr {$vss_y - 0.19}] [expr {$tx + 0.13}] [expr {$ring_y1 + 0.16}] metal2
+  paint_via via2 $tx $vss_y
+}
+paint_rect [expr {$ring_x0 + 2.8}] [expr {$vss_y - 0.2}] [expr {$ring_x1 - 2.8}] [expr {$vss_y + 0.2}] metal3
+
+# write the GDS
+select top cell
+gds write $build/napdb_array.gds
+puts "napdb_array: cell [on_grid $cell_width] x [on_grid $cell_height] um, array [on_grid [expr {$ring_x1 - $ring_x0}]] x [on_grid [expr {$ring_y1 - $ring_y0}]] um"
+quit -noprompt

@@ -1,0 +1,35 @@
+"""napdb gain array picture"""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+GDS = "build/layout/napdb_array.gds"
+PNG = "doc/napdb_array.png"
+LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+
+def main():
+    if not os.path.isfile(GDS):
+        sys.exit(f"napdb_array_png: {GDS} is missing, run make layout first")
+    print(f"napdb_array_png: reading {GDS}")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(GDS, True)
+    view.load_layer_props(LAYERS)
+    view.max_hier()
+    view.zoom_fit()
+    width = int(sys.argv[1]) if len(sys.argv) > 1 else 1600
+    cell = view.active_cellview().cell
+    box = cell.dbbox()
+    height = max(200, int(width * box.height() / box.width()))
+    os.makedirs(os.path.dirname(PNG), exist_ok=True)
+    view.save_image(PNG, width, height)
+    print(f"napdb_array_png: wrote {PNG} ({width} x {height}, {os.path.getsize(PNG) // 1024} kB)")
+
+
+if __name__ == "__main__":
+    main()
