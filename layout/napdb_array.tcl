@@ -17,10 +17,11 @@ set rf_w 0.35;       set rf_l 200;       set rf_nx 4
 set grid 0.005
 set margin 1.0
 set track_pitch 0.8
+set signal_pitch 1.2
 set track_width 0.34
 set lane_pitch 0.7
 set lane_width 0.34
-set drop_pitch 0.5
+set drop_pitch 0.8
 set gate_offset 0.44
 set run_gap 1.5
 set device_gap 0.3
@@ -58,9 +59,11 @@ set pmos_run [list \
   [list xpb   sky130_fd_pr__pfet_01v8_lvt $pair_p_w   $pair_p_l   $pair_p_nf outp gb   vdd] \
 ]
 
-# Channel tracks from the bottom, mirror-symmetric about the middle. Shared
-# tracks run the full cell width and join the neighbours by abutment.
-set tracks {vss outp vbn inp a ga xa s f xb gb an inn en_x outn vdd}
+# Channel tracks from the bottom. Shared tracks run the full cell width and
+# join the neighbours by abutment. The gate nets sit nearest the devices and
+# every signal track has quiet neighbours, because the wiring on ga, gb and
+# the outputs sets the bandwidth.
+set tracks {ga s gb vss outp vbn outn vdd inp f inn en_x a xa xb an}
 set shared {vss outp vbn inp inn en_x outn vdd}
 
 # Vertical metal4 lanes in every column, left to right
@@ -183,7 +186,7 @@ proc draw_mos {cell model width length fingers} {
   box values 0 0 0 0
   set finger_w [expr {$width / $fingers}]
   set params [dict merge [sky130::${model}_defaults] \
-    [list w $finger_w l $length nf $fingers topc 1 botc 0 guard 1 viagb 100 full_metal 1]]
+    [list w $finger_w l $length nf $fingers topc 1 botc 0 guard 1 viagt 100 full_metal 1]]
   sky130::${model}_draw $params
   save $build/mag/$cell
 
@@ -197,9 +200,11 @@ proc draw_mos {cell model width length fingers} {
   set gates {}
   foreach shape [shapes [layer_rects $rects {metal1 viali}]] {
     lassign $shape x0 y0 x1 y1
-    if {$y0 >= $dy1} {
+    if {$y1 > [lindex $tap 3] - 0.3} {
+      continue
+    } elseif {$y0 >= $dy1} {
       lappend gates $shape
-    } elseif {$y1 <= $dy0 && $y0 > [lindex $tap 1] + 0.3} {
+    } elseif {$y1 <= $dy0} {
       lappend gates $shape
     } elseif {$y0 < $dy1 && $y1 > $dy0} {
       lappend stripes [list [expr {($x0 + $x1) / 2.0}] $y1]
@@ -240,7 +245,14 @@ set lane_x {}
 for {set i 0} {$i < [llength $lanes]} {incr i} {
   lappend lane_x [expr {$margin + ($i + 0.5) * $lane_pitch}]
 }
-set row_y [expr {$margin + 0.2}]
+# Device tops line up under the channel, so every column is short.
+set row_height 0
+foreach dev [concat $nmos_run $pmos_run] {
+  lassign [dict get $devices [lindex $dev 0] full] fx0 fy0 fx1 fy1
+  lassign [dict get $devices [lindex $dev 0] tap] tx0 ty0 tx1 ty1
+  set row_height [expr {max($row_height, $ty1 - $fy0)}]
+}
+set row_y [expr {$margin + $row_height}]
 
 set x [expr {$margin + $zone_width + 0.5}]
 set placed {}
@@ -253,7 +265,7 @@ foreach {kind run} [list nmos $nmos_run pmos $pmos_run] {
     set name [lindex $dev 0]
     lassign [dict get $devices $name tap] tx0 ty0 tx1 ty1
     set ox [expr {$x - $tx0}]
-    set oy [expr {$row_y - $ty0}]
+    set oy [expr {$row_y - $ty1}]
     lappend placed [list $dev $kind $ox $oy]
     set x [expr {$x + $tx1 - $tx0 + $device_gap}]
   }
@@ -269,13 +281,24 @@ foreach item $placed {
   set device_top [expr {max($device_top, $oy + $fy1)}]
 }
 set channel_y [expr {$device_top + 0.6}]
+# Signal tracks get wide gaps, because their coupling to the neighbours
+# loads them more than their own width does.
+set signals {ga gb inp inn outp outn}
 set track_y [dict create]
-set i 0
+set y $channel_y
+set previous ""
 foreach net $tracks {
-  dict set track_y $net [expr {$channel_y + $i * $track_pitch}]
-  incr i
+  if {$previous ne ""} {
+    if {[lsearch $signals $net] >= 0 || [lsearch $signals $previous] >= 0} {
+      set y [expr {$y + $signal_pitch}]
+    } else {
+      set y [expr {$y + $track_pitch}]
+    }
+  }
+  dict set track_y $net $y
+  set previous $net
 }
-set channel_top [expr {$channel_y + ([llength $tracks] - 1) * $track_pitch + $track_width / 2.0}]
+set channel_top [expr {$y + $track_width / 2.0}]
 
 lassign [dict get $rf full] rx0 ry0 rx1 ry1
 set rf_left [expr {$margin + $zone_width}]
@@ -335,14 +358,14 @@ proc draw_unit {cell mode} {
     lappend columns [list $gx $gate_bottom $gate]
   }
 
-  # tap rails along the ring bottoms
+  # tap rails along the ring tops
   foreach kind {nmos pmos} net {vss vdd} {
     set x0 [dict get $run_left $kind]
     set x1 [dict get $run_right $kind]
-    paint_rect $x0 [expr {$row_y - 0.03}] $x1 [expr {$row_y + 0.2}] metal1
+    paint_rect $x0 [expr {$row_y - 0.2}] $x1 [expr {$row_y + 0.03}] metal1
     set cx [expr {$x0 + 0.18}]
-    paint_via via1 $cx [expr {$row_y + 0.085}] h v
-    lappend columns [list $cx [expr {$row_y + 0.085 - 0.16}] $net]
+    paint_via via1 $cx [expr {$row_y - 0.085}] h v
+    lappend columns [list $cx [expr {$row_y - 0.085 - 0.16}] $net]
   }
 
   # Rf pair, folded segments horizontal, both ends at the left
@@ -397,7 +420,9 @@ proc draw_unit {cell mode} {
   # channel tracks
   foreach net $tracks {
     set ty [dict get $track_y $net]
-    if {[lsearch $shared $net] >= 0} {
+    if {$mode eq "dummy" && $net ni {vdd vss}} {
+      continue
+    } elseif {[lsearch $shared $net] >= 0} {
       set x0 0; set x1 $cell_width
     } elseif {[dict exists $span $net] && $mode ne "dummy"} {
       set xs [lsort -real [dict get $span $net]]
@@ -470,29 +495,32 @@ foreach lane $lanes {
 }
 set header_top [expr {$header_y + ([llength $lanes] - 1) * $header_pitch + 0.2}]
 
-# edge straps for the signal buses, left and right
+# Signal straps sit over the dummy columns, which carry only the supply
+# tracks, so the buses end at the first and last active cells.
 set straps {inp inn outp outn vbn en_x}
+set right_column [expr {($cols - 1) * $cell_width}]
 foreach side {left right} {
   set i 0
   foreach net $straps {
     if {$side eq "left"} {
-      set sx [expr {-1.5 - $i * $lane_pitch}]
+      set sx [expr {$cell_width - 1.0 - $i * $lane_pitch}]
+      set stub_x0 [expr {$sx - 0.2}]
+      set stub_x1 $cell_width
     } else {
-      set sx [expr {$array_width + 1.5 + $i * $lane_pitch}]
+      set sx [expr {$right_column + $margin + $zone_width + 0.5 + $i * $lane_pitch}]
+      set stub_x0 $right_column
+      set stub_x1 [expr {$sx + 0.2}]
     }
-    paint_rect [expr {$sx - $lane_width / 2.0}] [expr {[dict get $track_y $net] - 0.19}] \
-               [expr {$sx + $lane_width / 2.0}] [expr {($rows - 1) * $cell_height + [dict get $track_y $net] + 0.19}] metal4
+    set bottom [expr {[dict get $track_y $net] - 0.19}]
+    set top [expr {($rows - 1) * $cell_height + [dict get $track_y $net] + 0.19}]
+    paint_rect [expr {$sx - $lane_width / 2.0}] $bottom [expr {$sx + $lane_width / 2.0}] $top metal4
     for {set r 0} {$r < $rows} {incr r} {
       set ty [expr {$r * $cell_height + [dict get $track_y $net]}]
-      if {$side eq "left"} {
-        paint_rect [expr {$sx - 0.2}] [expr {$ty - $track_width / 2.0}] 0 [expr {$ty + $track_width / 2.0}] metal3
-      } else {
-        paint_rect $array_width [expr {$ty - $track_width / 2.0}] [expr {$sx + 0.2}] [expr {$ty + $track_width / 2.0}] metal3
-      }
+      paint_rect $stub_x0 [expr {$ty - $track_width / 2.0}] $stub_x1 [expr {$ty + $track_width / 2.0}] metal3
       paint_via via3 $sx $ty h v
     }
     if {$side eq "left"} {
-      set ly [expr {[dict get $track_y $net] + 0.0}]
+      set ly [dict get $track_y $net]
       box values [on_grid [expr {$sx - 0.15}]]um [on_grid [expr {$ly - 0.15}]]um [on_grid [expr {$sx + 0.15}]]um [on_grid [expr {$ly + 0.15}]]um
       label $net c metal4
     }
@@ -502,7 +530,7 @@ foreach side {left right} {
 
 # substrate ring around the array, tied to vss
 set ring_margin 2.0
-set ring_x0 [expr {-1.5 - [llength $straps] * $lane_pitch - $ring_margin}]
+set ring_x0 [expr {-$ring_margin}]
 set ring_x1 [expr {$array_width - $ring_x0}]
 set ring_y0 [expr {-$ring_margin}]
 set ring_y1 [expr {$header_top + $ring_margin}]
