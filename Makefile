@@ -20,7 +20,7 @@ CAP ?= $(RES)
 SIM_CONFIG := build/sim/$(CORNER)_$(RES)_$(CAP).toml
 SIM = signoff sim $(SIM_CONFIG) $(1) --corner at_$(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
 
-.PHONY: all sim test pytest signoff $(BENCHES) layout drc lvs pex model datasheet clean
+.PHONY: all sim test pytest signoff $(BENCHES) layout png drc lvs pex model datasheet clean
 
 all: test
 
@@ -57,6 +57,9 @@ PYTHON_EXE   ?= $(PYTHON)
 
 layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/napdb_array.tcl
+
+# picture for the documents, from the GDS with the klayout module
+png: layout
 	$(PYTHON_EXE) layout/napdb_array_png.py
 
 drc:

@@ -70,7 +70,7 @@ set shared {vss outp vbn inp inn en_x outn vdd}
 set lanes {g0 g1 g2 g3 vdd vss}
 
 # Array sites: row 0 at the bottom, columns 0 and 10 hold dummy cells.
-# 0 to 3 are bits g0 to g3, i and l the input and load null cells, d a dummy.
+# g0 to g3 are the bit cells, i and l the input and load null cells, d a dummy.
 set floorplan {
   {d i g3 l g2 g1 g3 i g3 i d}
   {d l g3 g2 i g0 l g2 g3 l d}
