@@ -11,7 +11,7 @@ set upper_w 8.8;     set upper_l 0.35;   set upper_nf 2
 set lower_w 8;       set lower_l 0.35;   set lower_nf 2
 set tail_w 21;       set tail_l 1;       set tail_nf 3
 set foot_w 4.2;      set foot_l 0.15;    set foot_nf 3
-set rf_w 0.35;       set rf_l 200;       set rf_nx 4
+set rf_w 0.35;       set rf_l 200;       set rf_nx 6
 
 # wiring pitches and clearances (um)
 set grid 0.005
@@ -23,8 +23,9 @@ set lane_pitch 0.7
 set lane_width 0.34
 set drop_pitch 0.8
 set gate_offset 0.44
-set run_gap 1.5
-set device_gap 0.3
+set run_gap 0.8
+set device_gap 0.6
+set ring_clear 0.6
 set band_gap 0.8
 
 set build build/layout
@@ -186,41 +187,41 @@ proc draw_mos {cell model width length fingers} {
   box values 0 0 0 0
   set finger_w [expr {$width / $fingers}]
   set params [dict merge [sky130::${model}_defaults] \
-    [list w $finger_w l $length nf $fingers topc 1 botc 0 guard 1 viagt 100 full_metal 1]]
+    [list w $finger_w l $length nf $fingers topc 1 botc 0 guard 0 full_metal 1]]
   sky130::${model}_draw $params
   save $build/mag/$cell
 
   set rects [read_rects $cell]
-  set tap [bbox_of [layer_rects $rects {psubdiff psubdiffcont nsubdiff nsubdiffcont mvpsubdiff}]]
-  set all {}
-  dict for {layer list} $rects { if {$layer ne "checkpaint"} { set all [concat $all $list] } }
+  set body {}
+  dict for {layer list} $rects {
+    if {$layer ni {checkpaint nwell pwell}} { set body [concat $body $list] }
+  }
+  set body [bbox_of $body]
   set diff [bbox_of [layer_rects $rects {ndiff pdiff ndiffc pdiffc}]]
   lassign $diff dx0 dy0 dx1 dy1
   set stripes {}
   set gates {}
   foreach shape [shapes [layer_rects $rects {metal1 viali}]] {
     lassign $shape x0 y0 x1 y1
-    if {$y1 > [lindex $tap 3] - 0.3} {
-      continue
-    } elseif {$y0 >= $dy1} {
+    if {$y0 >= $dy1 || $y1 <= $dy0} {
       lappend gates $shape
-    } elseif {$y1 <= $dy0} {
-      lappend gates $shape
-    } elseif {$y0 < $dy1 && $y1 > $dy0} {
+    } else {
       lappend stripes [list [expr {($x0 + $x1) / 2.0}] $y1]
     }
   }
   set stripes [lsort -real -index 0 $stripes]
-  return [dict create tap $tap full [bbox_of $all] stripes $stripes gates $gates]
+  return [dict create diff $diff body $body stripes $stripes gates $gates]
 }
 
 # Draw Rf as one folded generator instance and find its two end contacts.
+# An even fold count puts both ends on the side that faces the drops.
 proc draw_rf {cell} {
   global build rf_w rf_l rf_nx
+  if {$rf_nx % 2} { error "napdb_array: rf_nx must be even, not $rf_nx" }
   load $cell
   box values 0 0 0 0
   set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-    [list w $rf_w l [expr {double($rf_l) / $rf_nx}] nx $rf_nx snake 1 guard 1]]
+    [list w $rf_w l [on_grid [expr {double($rf_l) / $rf_nx}]] nx $rf_nx snake 1 guard 1]]
   sky130::sky130_fd_pr__res_high_po_0p35_draw $params
   save $build/mag/$cell
   set rects [read_rects $cell]
@@ -245,42 +246,42 @@ set lane_x {}
 for {set i 0} {$i < [llength $lanes]} {incr i} {
   lappend lane_x [expr {$margin + ($i + 0.5) * $lane_pitch}]
 }
-# Device tops line up under the channel, so every column is short.
+# Device tops line up under the channel, so every column is short. The
+# devices of each type share one tap ring, whose top side is the rail.
 set row_height 0
 foreach dev [concat $nmos_run $pmos_run] {
-  lassign [dict get $devices [lindex $dev 0] full] fx0 fy0 fx1 fy1
-  lassign [dict get $devices [lindex $dev 0] tap] tx0 ty0 tx1 ty1
-  set row_height [expr {max($row_height, $ty1 - $fy0)}]
+  lassign [dict get $devices [lindex $dev 0] body] bx0 by0 bx1 by1
+  set row_height [expr {max($row_height, $by1 - $by0)}]
 }
-set row_y [expr {$margin + $row_height}]
+set ring_strip 0.17
+set well_overlap 0.18
+set row_y [expr {$margin + $well_overlap + $ring_strip + $ring_clear + $row_height}]
 
 set x [expr {$margin + $zone_width + 0.5}]
 set placed {}
-set run_left [dict create]
-set run_right [dict create]
+set rings [dict create]
 foreach {kind run} [list nmos $nmos_run pmos $pmos_run] {
-  if {$kind eq "pmos"} { set x [expr {$x + $run_gap}] }
-  dict set run_left $kind $x
+  if {$kind eq "pmos"} { set x [expr {$x + $run_gap + 2 * $well_overlap}] }
+  set ring_x0 $x
+  set x [expr {$x + $ring_strip + $ring_clear}]
+  set lowest $row_y
   foreach dev $run {
     set name [lindex $dev 0]
-    lassign [dict get $devices $name tap] tx0 ty0 tx1 ty1
-    set ox [expr {$x - $tx0}]
-    set oy [expr {$row_y - $ty1}]
+    lassign [dict get $devices $name diff] dx0 dy0 dx1 dy1
+    lassign [dict get $devices $name body] bx0 by0 bx1 by1
+    set ox [expr {$x - $dx0}]
+    set oy [expr {$row_y - $by1}]
     lappend placed [list $dev $kind $ox $oy]
-    set x [expr {$x + $tx1 - $tx0 + $device_gap}]
+    set lowest [expr {min($lowest, $oy + $by0)}]
+    set x [expr {$x + $dx1 - $dx0 + $device_gap}]
   }
-  set x [expr {$x - $device_gap}]
-  dict set run_right $kind $x
+  set x [expr {$x - $device_gap + $ring_clear + $ring_strip}]
+  dict set rings $kind [list $ring_x0 [expr {$lowest - $ring_clear - $ring_strip}] \
+                             $x [expr {$row_y + $ring_clear + $ring_strip}]]
 }
-set rows_right $x
+set rows_right [expr {$x + $well_overlap}]
+set channel_y [expr {$row_y + $ring_clear + $ring_strip + $well_overlap + 0.6}]
 
-set device_top 0
-foreach item $placed {
-  lassign $item dev kind ox oy
-  lassign [dict get $devices [lindex $dev 0] full] fx0 fy0 fx1 fy1
-  set device_top [expr {max($device_top, $oy + $fy1)}]
-}
-set channel_y [expr {$device_top + 0.6}]
 # Signal tracks get wide gaps, because their coupling to the neighbours
 # loads them more than their own width does.
 set signals {ga gb inp inn outp outn}
@@ -302,16 +303,16 @@ set channel_top [expr {$y + $track_width / 2.0}]
 
 lassign [dict get $rf full] rx0 ry0 rx1 ry1
 set rf_left [expr {$margin + $zone_width}]
-set rf_height [expr {$rx1 - $rx0}]
+set rf_height [expr {$rx1 - $rx0 + $band_gap}]
 set rf_length [expr {$ry1 - $ry0}]
 set rf_y0 [expr {$channel_top + $band_gap}]
 set cell_width [on_grid [expr {max($rows_right, $rf_left + $rf_length) + $margin}]]
-set cell_height [on_grid [expr {$rf_y0 + 2 * $rf_height + $band_gap + $margin}]]
+set cell_height [on_grid [expr {$rf_y0 + 2 * $rf_height + $margin}]]
 
 # Draw the unit cell, or its dummy whose every device is shorted to its body.
 proc draw_unit {cell mode} {
   global placed devices rf tracks shared track_y track_width gate_offset
-  global cell_width cell_height lane_x run_left run_right row_y rf_left rf_y0 rf_height
+  global cell_width cell_height lane_x rings ring_strip well_overlap row_y rf_left rf_y0 rf_height
   global drop_pitch margin
   load $cell
   set columns {}
@@ -358,17 +359,27 @@ proc draw_unit {cell mode} {
     lappend columns [list $gx $gate_bottom $gate]
   }
 
-  # tap rails along the ring tops
-  foreach kind {nmos pmos} net {vss vdd} {
-    set x0 [dict get $run_left $kind]
-    set x1 [dict get $run_right $kind]
-    paint_rect $x0 [expr {$row_y - 0.2}] $x1 [expr {$row_y + 0.03}] metal1
-    set cx [expr {$x0 + 0.18}]
-    paint_via via1 $cx [expr {$row_y - 0.085}] h v
-    lappend columns [list $cx [expr {$row_y - 0.085 - 0.16}] $net]
+  # shared tap rings, with the top sides as rails
+  foreach kind {nmos pmos} net {vss vdd} diff {psd nsd} contact {psc nsc} sub {psub nwell} {
+    lassign [dict get $rings $kind] x0 y0 x1 y1
+    set half [expr {$ring_strip / 2.0}]
+    box values [on_grid [expr {($x0 + $x1) / 2.0}]]um [on_grid [expr {($y0 + $y1) / 2.0}]]um \
+               [on_grid [expr {($x0 + $x1) / 2.0}]]um [on_grid [expr {($y0 + $y1) / 2.0}]]um
+    sky130::guard_ring [expr {$x1 - $x0 - $ring_strip}] [expr {$y1 - $y0 - $ring_strip}] \
+      [dict merge $sky130::ruleset [list plus_diff_type $diff plus_contact_type $contact \
+        sub_type $sub guard_sub_type $sub full_metal 1 viagt 100]]
+    if {$kind eq "pmos"} {
+      paint_rect [expr {$x0 - $well_overlap}] [expr {$y0 - $well_overlap}] \
+                 [expr {$x1 + $well_overlap}] [expr {$y1 + $well_overlap}] nwell
+    }
+    paint_rect $x0 [expr {$y1 - $half - 0.115}] $x1 [expr {$y1 - $half + 0.115}] metal1
+    set cx [expr {$x0 + 0.3}]
+    paint_via via1 $cx [expr {$y1 - $half}] h v
+    lappend columns [list $cx [expr {$y1 - $half - 0.16}] $net]
   }
 
   # Rf pair, folded segments horizontal, both ends at the left
+  # The two are kept a band gap apart, because their rpm markers must not merge.
   set ends {}
   if {$mode ne "dummy"} {
     lassign [dict get $rf full] rx0 ry0 rx1 ry1
