@@ -11,7 +11,12 @@ set upper_w 8.8;     set upper_l 0.35;   set upper_nf 2
 set lower_w 8;       set lower_l 0.35;   set lower_nf 2
 set tail_w 21;       set tail_l 1;       set tail_nf 3
 set foot_w 4.2;      set foot_l 0.15;    set foot_nf 3
-set rf_w 0.35;       set rf_l 200;       set rf_nx 6
+set rf_w 0.35;       set rf_l 200;       set rf_nx 8
+
+# Rf extracts this much shorter than drawn at eight folds (um), because of
+# the turns, so the segments are drawn longer by a share of it each. The
+# segments stay on a 0.01 um grid, where the loss is the same for every length.
+set rf_fold_loss 3.25
 
 # wiring pitches and clearances (um)
 set grid 0.005
@@ -21,6 +26,7 @@ set signal_pitch 1.2
 set track_width 0.34
 set lane_pitch 0.7
 set lane_width 0.34
+set strap_pitch 1.4
 set drop_pitch 0.8
 set gate_offset 0.44
 set run_gap 0.8
@@ -34,38 +40,47 @@ file mkdir $build/mag
 addpath $build/mag
 drc off
 
-# Each unit device: instance, model, total width, length, fingers, drain, gate, source.
-set nmos_run [list \
-  [list xinvn sky130_fd_pr__nfet_01v8     $inv_n_w    $inv_n_l    1         an   a    vss] \
-  [list xsain sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1         inp  a    ga] \
-  [list xsaon sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1         outn an   ga] \
-  [list xsbin sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1         inn  a    gb] \
-  [list xsbon sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1         outp an   gb] \
-  [list xna   sky130_fd_pr__nfet_01v8_lvt $pair_n_w   $pair_n_l   $pair_n_nf outn ga   s] \
-  [list xnb   sky130_fd_pr__nfet_01v8_lvt $pair_n_w   $pair_n_l   $pair_n_nf outp gb   s] \
-  [list xabua sky130_fd_pr__nfet_01v8_lvt $upper_w    $upper_l    $upper_nf vdd  ga   xa] \
-  [list xabla sky130_fd_pr__nfet_01v8_lvt $lower_w    $lower_l    $lower_nf xa   gb   s] \
-  [list xablb sky130_fd_pr__nfet_01v8_lvt $lower_w    $lower_l    $lower_nf xb   ga   s] \
-  [list xabub sky130_fd_pr__nfet_01v8_lvt $upper_w    $upper_l    $upper_nf vdd  gb   xb] \
-  [list xfoot sky130_fd_pr__nfet_01v8     $foot_w     $foot_l     $foot_nf  s    en_x f] \
-  [list xtail sky130_fd_pr__nfet_01v8     $tail_w     $tail_l     $tail_nf  f    vbn  vss] \
-]
-set pmos_run [list \
-  [list xinvp sky130_fd_pr__pfet_01v8     $inv_p_w    $inv_p_l    1          an   a    vdd] \
-  [list xsaip sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          inp  an   ga] \
-  [list xsaop sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          outn a    ga] \
-  [list xsbip sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          inn  an   gb] \
-  [list xsbop sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          outp a    gb] \
-  [list xpa   sky130_fd_pr__pfet_01v8_lvt $pair_p_w   $pair_p_l   $pair_p_nf outn ga   vdd] \
-  [list xpb   sky130_fd_pr__pfet_01v8_lvt $pair_p_w   $pair_p_l   $pair_p_nf outp gb   vdd] \
+# Each unit device: model, total width, length, fingers, drain, gate, source.
+set device_table [dict create \
+  xinvn [list sky130_fd_pr__nfet_01v8     $inv_n_w    $inv_n_l    1          an   a    vss] \
+  xsain [list sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1          inp  a    ga] \
+  xsaon [list sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1          outn an   ga] \
+  xsbin [list sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1          inn  a    gb] \
+  xsbon [list sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1          outp an   gb] \
+  xna   [list sky130_fd_pr__nfet_01v8_lvt $pair_n_w   $pair_n_l   $pair_n_nf outn ga   s] \
+  xnb   [list sky130_fd_pr__nfet_01v8_lvt $pair_n_w   $pair_n_l   $pair_n_nf outp gb   s] \
+  xabua [list sky130_fd_pr__nfet_01v8_lvt $upper_w    $upper_l    $upper_nf  vdd  ga   xa] \
+  xabla [list sky130_fd_pr__nfet_01v8_lvt $lower_w    $lower_l    $lower_nf  xa   gb   s] \
+  xablb [list sky130_fd_pr__nfet_01v8_lvt $lower_w    $lower_l    $lower_nf  xb   ga   s] \
+  xabub [list sky130_fd_pr__nfet_01v8_lvt $upper_w    $upper_l    $upper_nf  vdd  gb   xb] \
+  xfoot [list sky130_fd_pr__nfet_01v8     $foot_w     $foot_l     $foot_nf   s    en_x f] \
+  xtail [list sky130_fd_pr__nfet_01v8     $tail_w     $tail_l     $tail_nf   f    vbn  vss] \
+  xinvp [list sky130_fd_pr__pfet_01v8     $inv_p_w    $inv_p_l    1          an   a    vdd] \
+  xsaip [list sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          inp  an   ga] \
+  xsaop [list sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          outn a    ga] \
+  xsbip [list sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          inn  an   gb] \
+  xsbop [list sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          outp a    gb] \
+  xpa   [list sky130_fd_pr__pfet_01v8_lvt $pair_p_w   $pair_p_l   $pair_p_nf outn ga   vdd] \
+  xpb   [list sky130_fd_pr__pfet_01v8_lvt $pair_p_w   $pair_p_l   $pair_p_nf outp gb   vdd] \
 ]
 
-# Channel tracks from the bottom. Shared tracks run the full cell width and
-# join the neighbours by abutment. The gate nets sit nearest the devices and
-# every signal track has quiet neighbours, because the wiring on ga, gb and
-# the outputs sets the bandwidth.
-set tracks {ga s gb vss outp vbn outn vdd inp f inn en_x a xa xb an}
-set shared {vss outp vbn inp inn en_x outn vdd}
+# Side A (ga, outn) sits below the channel and side B (gb, outp) above it,
+# drawn as the mirror image of A. The matched devices lead each run, so that
+# the two sides line up and their nets stay on their own side of the cell.
+# Side B takes its adaptive-bias pair in the other order, because the columns
+# of xa and xb would otherwise meet where the two sides line up.
+set halves {
+  a {nmos {xsain xsaon xna xabua xablb xfoot xinvn} pmos {xsaip xsaop xpa xinvp}}
+  b {nmos {xsbin xsbon xnb xabla xabub xtail}       pmos {xsbip xsbop xpb}}
+}
+
+# Channel tracks from side A up to side B, symmetric about the middle. Each
+# side has its own supply tracks and reaches only the middle tracks that both
+# sides use, so no column of one side passes one of the other. Shared tracks
+# run the full cell width and join the neighbours by abutment.
+set tracks {ga inp outn vss_a vdd_a en_x xa s xb a an f vbn vdd_b vss_b outp inn gb}
+set shared {inp outn vss_a vdd_a en_x vbn vdd_b vss_b outp inn}
+set supplies {vdd_a vdd_b vss_a vss_b}
 
 # Vertical metal4 lanes in every column, left to right
 set lanes {g0 g1 g2 g3 vdd vss}
@@ -86,8 +101,29 @@ proc on_grid {value} {
 }
 
 proc paint_rect {x0 y0 x1 y1 layer} {
-  box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+  box values [on_grid [expr {min($x0, $x1)}]]um [on_grid [expr {min($y0, $y1)}]]um \
+             [on_grid [expr {max($x0, $x1)}]]um [on_grid [expr {max($y0, $y1)}]]um
   paint $layer
+}
+
+# Side B is drawn in the frame of side A and mirrored about the cell's middle.
+set mirror 0
+proc fy {y} {
+  global mirror cell_height
+  return [expr {$mirror ? $cell_height - $y : $y}]
+}
+
+proc frame_rect {x0 y0 x1 y1 layer} {
+  paint_rect $x0 [fy $y0] $x1 [fy $y1] $layer
+}
+
+proc frame_via {type x y args} {
+  paint_via $type $x [fy $y] {*}$args
+}
+
+proc frame_track {net} {
+  global track_y
+  return [fy [dict get $track_y $net]]
 }
 
 # Paint a via with its metal pads, each stretched along h or v where the
@@ -216,12 +252,13 @@ proc draw_mos {cell model width length fingers} {
 # Draw Rf as one folded generator instance and find its two end contacts.
 # An even fold count puts both ends on the side that faces the drops.
 proc draw_rf {cell} {
-  global build rf_w rf_l rf_nx
+  global build rf_w rf_l rf_nx rf_fold_loss
   if {$rf_nx % 2} { error "napdb_array: rf_nx must be even, not $rf_nx" }
   load $cell
   box values 0 0 0 0
+  set segment [format %.2f [expr {($rf_l + $rf_fold_loss) / $rf_nx}]]
   set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-    [list w $rf_w l [on_grid [expr {double($rf_l) / $rf_nx}]] nx $rf_nx snake 1 guard 1]]
+    [list w $rf_w l $segment nx $rf_nx snake 1 guard 1]]
   sky130::sky130_fd_pr__res_high_po_0p35_draw $params
   save $build/mag/$cell
   set rects [read_rects $cell]
@@ -232,54 +269,67 @@ proc draw_rf {cell} {
 
 # unit devices
 set devices [dict create]
-foreach dev [concat $nmos_run $pmos_run] {
-  lassign $dev name model width length fingers
+dict for {name dev} $device_table {
+  lassign $dev model width length fingers
   dict set devices $name [draw_mos napdb_$name $model $width $length $fingers]
 }
 set rf [draw_rf napdb_rf]
 
-# cell floorplan
-# The left zone carries the lanes and the Rf drops, so no device column
-# reaches there from below.
+# cell floorplan, in the frame of side A
+# The left zone carries the lanes, and the Rf drops run just right of it.
 set zone_width [expr {[llength $lanes] * $lane_pitch}]
 set lane_x {}
 for {set i 0} {$i < [llength $lanes]} {incr i} {
   lappend lane_x [expr {$margin + ($i + 0.5) * $lane_pitch}]
 }
-# Device tops line up under the channel, so every column is short. The
-# devices of each type share one tap ring, whose top side is the rail.
+set drop_x [expr {$margin + $zone_width + 0.3}]
+set rf_left [expr {$drop_x + 2 * $drop_pitch - 0.3}]
+lassign [dict get $rf full] rx0 ry0 rx1 ry1
+set rf_length [expr {$ry1 - $ry0}]
+set rf_height [expr {$rx1 - $rx0}]
+set rf_y0 $margin
+
+# Device tops line up under the channel, and Rf lies below the devices. The
+# devices of each type share one tap ring, whose side facing the channel is
+# the rail.
 set row_height 0
-foreach dev [concat $nmos_run $pmos_run] {
-  lassign [dict get $devices [lindex $dev 0] body] bx0 by0 bx1 by1
+dict for {name dev} $devices {
+  lassign [dict get $dev body] bx0 by0 bx1 by1
   set row_height [expr {max($row_height, $by1 - $by0)}]
 }
 set ring_strip 0.17
 set well_overlap 0.18
-set row_y [expr {$margin + $well_overlap + $ring_strip + $ring_clear + $row_height}]
+set row_y [expr {$rf_y0 + $rf_height + $band_gap + $well_overlap + $ring_strip + $ring_clear + $row_height}]
 
-set x [expr {$margin + $zone_width + 0.5}]
-set placed {}
+# Both sides share the ring outlines, so the matched devices sit alike.
+set placed [dict create a {} b {}]
 set rings [dict create]
-foreach {kind run} [list nmos $nmos_run pmos $pmos_run] {
-  if {$kind eq "pmos"} { set x [expr {$x + $run_gap + 2 * $well_overlap}] }
-  set ring_x0 $x
-  set x [expr {$x + $ring_strip + $ring_clear}]
-  set lowest $row_y
-  foreach dev $run {
-    set name [lindex $dev 0]
-    lassign [dict get $devices $name diff] dx0 dy0 dx1 dy1
-    lassign [dict get $devices $name body] bx0 by0 bx1 by1
-    set ox [expr {$x - $dx0}]
-    set oy [expr {$row_y - $by1}]
-    lappend placed [list $dev $kind $ox $oy]
-    set lowest [expr {min($lowest, $oy + $by0)}]
-    set x [expr {$x + $dx1 - $dx0 + $device_gap}]
+set ring_x0 [expr {$rf_left + 0.5}]
+foreach kind {nmos pmos} {
+  set ring_x1 0
+  foreach side {a b} {
+    set x [expr {$ring_x0 + $ring_strip + $ring_clear}]
+    set lowest $row_y
+    foreach name [dict get $halves $side $kind] {
+      lassign [dict get $devices $name diff] dx0 dy0 dx1 dy1
+      lassign [dict get $devices $name body] bx0 by0 bx1 by1
+      set ox [expr {$x - $dx0}]
+      set oy [expr {$row_y - $by1}]
+      dict lappend placed $side [list $name $kind $ox $oy]
+      set lowest [expr {min($lowest, $oy + $by0)}]
+      set x [expr {$x + $dx1 - $dx0 + $device_gap}]
+    }
+    set ring_x1 [expr {max($ring_x1, $x - $device_gap + $ring_clear + $ring_strip)}]
+    dict set rings $side $kind [list [expr {$lowest - $ring_clear - $ring_strip}] \
+                                     [expr {$row_y + $ring_clear + $ring_strip}]]
   }
-  set x [expr {$x - $device_gap + $ring_clear + $ring_strip}]
-  dict set rings $kind [list $ring_x0 [expr {$lowest - $ring_clear - $ring_strip}] \
-                             $x [expr {$row_y + $ring_clear + $ring_strip}]]
+  foreach side {a b} {
+    lassign [dict get $rings $side $kind] y0 y1
+    dict set rings $side $kind [list $ring_x0 $y0 $ring_x1 $y1]
+  }
+  set ring_x0 [expr {$ring_x1 + $run_gap + 2 * $well_overlap}]
 }
-set rows_right [expr {$x + $well_overlap}]
+set rows_right [expr {$ring_x1 + $well_overlap}]
 set channel_y [expr {$row_y + $ring_clear + $ring_strip + $well_overlap + 0.6}]
 
 # Signal tracks get wide gaps, because their coupling to the neighbours
@@ -290,7 +340,7 @@ set y $channel_y
 set previous ""
 foreach net $tracks {
   if {$previous ne ""} {
-    if {[lsearch $signals $net] >= 0 || [lsearch $signals $previous] >= 0} {
+    if {$net in $signals || $previous in $signals} {
       set y [expr {$y + $signal_pitch}]
     } else {
       set y [expr {$y + $track_pitch}]
@@ -299,29 +349,21 @@ foreach net $tracks {
   dict set track_y $net $y
   set previous $net
 }
-set channel_top [expr {$y + $track_width / 2.0}]
-
-lassign [dict get $rf full] rx0 ry0 rx1 ry1
-set rf_left [expr {$margin + $zone_width}]
-set rf_height [expr {$rx1 - $rx0 + $band_gap}]
-set rf_length [expr {$ry1 - $ry0}]
-set rf_y0 [expr {$channel_top + $band_gap}]
 set cell_width [on_grid [expr {max($rows_right, $rf_left + $rf_length) + $margin}]]
-set cell_height [on_grid [expr {$rf_y0 + 2 * $rf_height + $margin}]]
+set cell_height [on_grid [expr {$channel_y + $y}]]
 
-# Draw the unit cell, or its dummy whose every device is shorted to its body.
-proc draw_unit {cell mode} {
-  global placed devices rf tracks shared track_y track_width gate_offset
-  global cell_width cell_height lane_x rings ring_strip well_overlap row_y rf_left rf_y0 rf_height
-  global drop_pitch margin
-  load $cell
+# Draw one side of the cell in the frame of side A, and return its columns.
+proc draw_half {side mode} {
+  global placed devices device_table rf track_y gate_offset rings ring_strip well_overlap
+  global rf_left rf_y0 rf_height drop_x drop_pitch cell_height mirror
+  set mirror [expr {$side eq "b"}]
   set columns {}
 
   # place the transistors
-  foreach item $placed {
-    lassign $item dev kind ox oy
-    lassign $dev name model width length fingers drain gate source
-    place napdb_$name $ox $oy
+  foreach item [dict get $placed $side] {
+    lassign $item name kind ox oy
+    lassign [dict get $device_table $name] model width length fingers drain gate source
+    place napdb_$name $ox [fy $oy] [expr {$mirror ? "v" : 0}]
     if {$mode eq "dummy"} {
       set body [expr {$kind eq "nmos" ? "vss" : "vdd"}]
       set drain $body; set gate $body; set source $body
@@ -333,8 +375,8 @@ proc draw_unit {cell mode} {
       lassign $stripe sx top
       set sx [expr {$ox + $sx}]
       set top [expr {$oy + $top}]
-      paint_rect [expr {$sx - 0.13}] [expr {$top - 0.32}] [expr {$sx + 0.13}] $top metal1
-      paint_via via1 $sx [expr {$top - 0.16}]
+      frame_rect [expr {$sx - 0.13}] [expr {$top - 0.32}] [expr {$sx + 0.13}] $top metal1
+      frame_via via1 $sx [expr {$top - 0.16}]
       lappend columns [list $sx [expr {$top - 0.32}] [expr {$index % 2 ? $drain : $source}]]
       incr index
     }
@@ -351,91 +393,119 @@ proc draw_unit {cell mode} {
       lassign $span y0 y1
       set y0 [expr {$oy + $y0}]; set y1 [expr {$oy + $y1}]
       set x0 [expr {$ox + [lindex [lsort -real $starts] 0]}]
-      paint_rect $x0 $y0 [expr {$gx + 0.16}] $y1 metal1
+      frame_rect $x0 $y0 [expr {$gx + 0.16}] $y1 metal1
       set yc [expr {($y0 + $y1) / 2.0}]
-      paint_via via1 $gx $yc h v
+      frame_via via1 $gx $yc h v
       set gate_bottom [expr {min($gate_bottom, $yc - 0.16)}]
     }
     lappend columns [list $gx $gate_bottom $gate]
   }
 
-  # shared tap rings, with the top sides as rails
+  # tap rings, with the sides facing the channel as rails
   foreach kind {nmos pmos} net {vss vdd} diff {psd nsd} contact {psc nsc} sub {psub nwell} {
-    lassign [dict get $rings $kind] x0 y0 x1 y1
+    lassign [dict get $rings $side $kind] x0 y0 x1 y1
     set half [expr {$ring_strip / 2.0}]
-    box values [on_grid [expr {($x0 + $x1) / 2.0}]]um [on_grid [expr {($y0 + $y1) / 2.0}]]um \
-               [on_grid [expr {($x0 + $x1) / 2.0}]]um [on_grid [expr {($y0 + $y1) / 2.0}]]um
+    set xc [on_grid [expr {($x0 + $x1) / 2.0}]]
+    set yc [on_grid [fy [expr {($y0 + $y1) / 2.0}]]]
+    box values ${xc}um ${yc}um ${xc}um ${yc}um
     sky130::guard_ring [expr {$x1 - $x0 - $ring_strip}] [expr {$y1 - $y0 - $ring_strip}] \
       [dict merge $sky130::ruleset [list plus_diff_type $diff plus_contact_type $contact \
-        sub_type $sub guard_sub_type $sub full_metal 1 viagt 100]]
+        sub_type $sub guard_sub_type $sub full_metal 1 viagt 100 viagb 100]]
     if {$kind eq "pmos"} {
-      paint_rect [expr {$x0 - $well_overlap}] [expr {$y0 - $well_overlap}] \
+      frame_rect [expr {$x0 - $well_overlap}] [expr {$y0 - $well_overlap}] \
                  [expr {$x1 + $well_overlap}] [expr {$y1 + $well_overlap}] nwell
     }
-    paint_rect $x0 [expr {$y1 - $half - 0.115}] $x1 [expr {$y1 - $half + 0.115}] metal1
+    frame_rect $x0 [expr {$y1 - $half - 0.115}] $x1 [expr {$y1 - $half + 0.115}] metal1
     set cx [expr {$x0 + 0.3}]
-    paint_via via1 $cx [expr {$y1 - $half}] h v
+    frame_via via1 $cx [expr {$y1 - $half}] h v
     lappend columns [list $cx [expr {$y1 - $half - 0.16}] $net]
   }
 
-  # Rf pair, folded segments horizontal, both ends at the left
-  # The two are kept a band gap apart, because their rpm markers must not merge.
-  set ends {}
+  # Rf, folded segments horizontal, both ends at the left
   if {$mode ne "dummy"} {
     lassign [dict get $rf full] rx0 ry0 rx1 ry1
-    foreach k {0 1} nets {{outn ga} {outp gb}} {
-      set ox [expr {$rf_left - $ry0}]
-      set oy [expr {$rf_y0 + $k * $rf_height + $rx1}]
-      place napdb_rf $ox $oy 90
-      set terminals {}
-      foreach contact [dict get $rf ends] {
-        lassign $contact cx0 cy0 cx1 cy1
-        # rotation by 90: (x, y) becomes (y, -x)
-        lappend terminals [list [expr {$ox + $cy0}] [expr {$oy - ($cx0 + $cx1) / 2.0}]]
-      }
-      set terminals [lsort -real -index 1 $terminals]
-      foreach terminal $terminals net $nets {
-        lappend ends [concat $terminal $net]
-      }
+    set ox [expr {$rf_left - $ry0}]
+    # A turn by 90 takes (x, y) to (y, -x). The folds are symmetric about
+    # their middle, so side B gets the same turn and its ends are read back.
+    set oy [expr {$mirror ? $cell_height - $rf_y0 - $rf_height + $rx1 : $rf_y0 + $rx1}]
+    place napdb_rf $ox $oy 90
+    set ends {}
+    foreach contact [dict get $rf ends] {
+      lassign $contact cx0 cy0 cx1 cy1
+      lappend ends [list [expr {$ox + $cy0}] [fy [expr {$oy - ($cx0 + $cx1) / 2.0}]]]
     }
-  }
-  set ends [lsort -real -decreasing -index 1 $ends]
-  set dx [expr {$margin + 0.3}]
-  foreach end $ends {
-    lassign $end ex ey net
-    paint_rect [expr {$ex - 0.2}] [expr {$ey - 0.175}] $ex [expr {$ey + 0.175}] locali
-    paint_via mcon [expr {$ex - 0.1}] $ey h h
-    paint_rect [expr {$ex - 0.215}] [expr {$ey - 0.175}] [expr {$ex + 0.4}] [expr {$ey + 0.175}] metal1
-    paint_via via1 [expr {$ex + 0.2}] $ey h h
-    paint_rect [expr {$dx - 0.13}] [expr {$ey - 0.13}] [expr {$ex + 0.36}] [expr {$ey + 0.13}] metal2
-    set ty [dict get $track_y $net]
-    paint_rect [expr {$dx - 0.13}] [expr {$ty - 0.19}] [expr {$dx + 0.13}] [expr {$ey + 0.13}] metal2
-    paint_via via2 $dx $ty
-    lappend columns [list $dx $ty $net]
-    set dx [expr {$dx + $drop_pitch}]
+    set ends [lsort -real -index 1 $ends]
+
+    # The lower end drops on the left, so no drop crosses the other's stub.
+    set nets [expr {$side eq "a" ? {outn ga} : {outp gb}}]
+    set dx $drop_x
+    foreach end $ends net $nets {
+      lassign $end ex ey
+      frame_rect [expr {$ex - 0.2}] [expr {$ey - 0.175}] $ex [expr {$ey + 0.175}] locali
+      frame_via mcon [expr {$ex - 0.1}] $ey h h
+      frame_rect [expr {$ex - 0.215}] [expr {$ey - 0.175}] [expr {$ex + 0.4}] [expr {$ey + 0.175}] metal1
+      frame_via via1 [expr {$ex + 0.2}] $ey h h
+      frame_rect [expr {$dx - 0.13}] [expr {$ey - 0.13}] [expr {$ex + 0.36}] [expr {$ey + 0.13}] metal2
+      lappend columns [list $dx [expr {$ey - 0.13}] $net]
+      set dx [expr {$dx + $drop_pitch}]
+    }
   }
 
   # columns up to their tracks
-  set span [dict create]
+  set reach {}
   foreach column $columns {
     lassign $column cx bottom net
-    set ty [dict get $track_y $net]
+    if {$net in {vdd vss}} { set net ${net}_$side }
+    set ty [frame_track $net]
     if {$bottom < $ty} {
-      paint_rect [expr {$cx - 0.13}] $bottom [expr {$cx + 0.13}] [expr {$ty + 0.19}] metal2
-      paint_via via2 $cx $ty
+      frame_rect [expr {$cx - 0.13}] $bottom [expr {$cx + 0.13}] [expr {$ty + 0.19}] metal2
+      lappend reach [list $cx $net 1]
+    } else {
+      lappend reach [list $cx $net 0]
     }
-    dict lappend span $net $cx
+  }
+  set mirror 0
+  return $reach
+}
+
+# Draw the unit cell, or its dummy whose every device is shorted to its body.
+proc draw_unit {cell mode} {
+  global tracks shared supplies track_y track_width cell_width cell_height lane_x
+  load $cell
+  set span [dict create]
+  set vias [dict create]
+  foreach side {a b} {
+    foreach column [draw_half $side $mode] {
+      lassign $column cx net via
+      dict lappend span $net $cx
+      if {$via} { dict lappend vias $net $cx }
+    }
   }
   foreach x $lane_x { dict lappend span a $x }
+
+  # Columns of the two sides that meet at one track closer than a via pitch
+  # are bridged and share one via.
+  dict for {net xs} $vias {
+    set ty [dict get $track_y $net]
+    set last -1e9
+    foreach cx [lsort -real $xs] {
+      if {$cx - $last < 0.5} {
+        paint_rect [expr {$last - 0.13}] [expr {$ty - 0.19}] [expr {$cx + 0.13}] [expr {$ty + 0.19}] metal2
+      } else {
+        paint_via via2 $cx $ty
+        set last $cx
+      }
+    }
+  }
 
   # channel tracks
   foreach net $tracks {
     set ty [dict get $track_y $net]
-    if {$mode eq "dummy" && $net ni {vdd vss}} {
+    if {$mode eq "dummy" && $net ni $supplies} {
       continue
-    } elseif {[lsearch $shared $net] >= 0} {
+    } elseif {$net in $shared} {
       set x0 0; set x1 $cell_width
-    } elseif {[dict exists $span $net] && $mode ne "dummy"} {
+    } elseif {[dict exists $span $net]} {
       set xs [lsort -real [dict get $span $net]]
       set x0 [expr {[lindex $xs 0] - 0.3}]
       set x1 [expr {[lindex $xs end] + 0.3}]
@@ -475,8 +545,8 @@ for {set r 0} {$r < $rows} {incr r} {
       set lane [lsearch $lanes [dict get $lane_of $site]]
       paint_via via3 [expr {$x + [lindex $lane_x $lane]}] [expr {$y + [dict get $track_y a]}] h v
     }
-    foreach net {vdd vss} {
-      set lane [lsearch $lanes $net]
+    foreach net $supplies {
+      set lane [lsearch $lanes [string range $net 0 2]]
       paint_via via3 [expr {$x + [lindex $lane_x $lane]}] [expr {$y + [dict get $track_y $net]}] h v
     }
   }
@@ -506,37 +576,25 @@ foreach lane $lanes {
 }
 set header_top [expr {$header_y + ([llength $lanes] - 1) * $header_pitch + 0.2}]
 
-# Signal straps sit over the dummy columns, which carry only the supply
-# tracks, so the buses end at the first and last active cells.
-set straps {inp inn outp outn vbn en_x}
-set right_column [expr {($cols - 1) * $cell_width}]
-foreach side {left right} {
-  set i 0
-  foreach net $straps {
-    if {$side eq "left"} {
-      set sx [expr {$cell_width - 1.0 - $i * $lane_pitch}]
-      set stub_x0 [expr {$sx - 0.2}]
-      set stub_x1 $cell_width
-    } else {
-      set sx [expr {$right_column + $margin + $zone_width + 0.5 + $i * $lane_pitch}]
-      set stub_x0 $right_column
-      set stub_x1 [expr {$sx + 0.2}]
-    }
-    set bottom [expr {[dict get $track_y $net] - 0.19}]
-    set top [expr {($rows - 1) * $cell_height + [dict get $track_y $net] + 0.19}]
-    paint_rect [expr {$sx - $lane_width / 2.0}] $bottom [expr {$sx + $lane_width / 2.0}] $top metal4
-    for {set r 0} {$r < $rows} {incr r} {
-      set ty [expr {$r * $cell_height + [dict get $track_y $net]}]
-      paint_rect $stub_x0 [expr {$ty - $track_width / 2.0}] $stub_x1 [expr {$ty + $track_width / 2.0}] metal3
-      paint_via via3 $sx $ty h v
-    }
-    if {$side eq "left"} {
-      set ly [dict get $track_y $net]
-      box values [on_grid [expr {$sx - 0.15}]]um [on_grid [expr {$ly - 0.15}]]um [on_grid [expr {$sx + 0.15}]]um [on_grid [expr {$ly + 0.15}]]um
-      label $net c metal4
-    }
-    incr i
+# Signal straps sit over the left dummy column, which carries only the
+# supply tracks, so the buses end at the first and last active cells. Each
+# input strap lies between its own output and a bias strap, as does its twin.
+set straps {outp inp vbn en_x inn outn}
+set i 0
+foreach net $straps {
+  set sx [expr {$cell_width - 1.0 - $i * $strap_pitch}]
+  set bottom [expr {[dict get $track_y $net] - 0.19}]
+  set top [expr {($rows - 1) * $cell_height + [dict get $track_y $net] + 0.19}]
+  paint_rect [expr {$sx - $lane_width / 2.0}] $bottom [expr {$sx + $lane_width / 2.0}] $top metal4
+  for {set r 0} {$r < $rows} {incr r} {
+    set ty [expr {$r * $cell_height + [dict get $track_y $net]}]
+    paint_rect [expr {$sx - 0.2}] [expr {$ty - $track_width / 2.0}] $cell_width [expr {$ty + $track_width / 2.0}] metal3
+    paint_via via3 $sx $ty h v
   }
+  set ly [dict get $track_y $net]
+  box values [on_grid [expr {$sx - 0.15}]]um [on_grid [expr {$ly - 0.15}]]um [on_grid [expr {$sx + 0.15}]]um [on_grid [expr {$ly + 0.15}]]um
+  label $net c metal4
+  incr i
 }
 
 # substrate ring around the array, tied to vss
