@@ -26,11 +26,11 @@ set signal_pitch 1.2
 set track_width 0.34
 set lane_pitch 0.7
 set lane_width 0.34
-set strap_pitch 1.4
+set strap_pitch 1.2
 set drop_pitch 0.8
 set gate_offset 0.44
 set run_gap 0.8
-set device_gap 0.6
+set device_gap 0.9
 set ring_clear 0.6
 set band_gap 0.8
 
@@ -78,7 +78,7 @@ set halves {
 # side has its own supply tracks and reaches only the middle tracks that both
 # sides use, so no column of one side passes one of the other. Shared tracks
 # run the full cell width and join the neighbours by abutment.
-set tracks {ga inp outn vss_a vdd_a en_x xa s xb a an f vbn vdd_b vss_b outp inn gb}
+set tracks {outn vss_a ga inp vdd_a en_x xa s xb a an f vbn vdd_b inn gb vss_b outp}
 set shared {inp outn vss_a vdd_a en_x vbn vdd_b vss_b outp inn}
 set supplies {vdd_a vdd_b vss_a vss_b}
 
@@ -330,7 +330,7 @@ foreach kind {nmos pmos} {
   set ring_x0 [expr {$ring_x1 + $run_gap + 2 * $well_overlap}]
 }
 set rows_right [expr {$ring_x1 + $well_overlap}]
-set channel_y [expr {$row_y + $ring_clear + $ring_strip + $well_overlap + 0.6}]
+set channel_y [expr {$row_y + $ring_clear + $ring_strip + $well_overlap + 0.3}]
 
 # Signal tracks get wide gaps, because their coupling to the neighbours
 # loads them more than their own width does.
@@ -436,8 +436,9 @@ proc draw_half {side mode} {
     }
     set ends [lsort -real -index 1 $ends]
 
-    # The lower end drops on the left, so no drop crosses the other's stub.
-    set nets [expr {$side eq "a" ? {outn ga} : {outp gb}}]
+    # The lower end drops on the left, so no drop crosses the other's stub,
+    # and the output's drop is the short one.
+    set nets [expr {$side eq "a" ? {ga outn} : {gb outp}}]
     set dx $drop_x
     foreach end $ends net $nets {
       lassign $end ex ey
@@ -531,7 +532,7 @@ set rows [llength $floorplan]
 set cols [llength [lindex $floorplan 0]]
 set array_width [expr {$cols * $cell_width}]
 set array_height [expr {$rows * $cell_height}]
-set lane_of [dict create g0 g0 g1 g1 g2 g2 g3 g3 i vdd l vss]
+set lane_of [dict create g0 g0 g1 g1 g2 g2 g3 g3 i vdd l vss d vss]
 
 for {set r 0} {$r < $rows} {incr r} {
   for {set c 0} {$c < $cols} {incr c} {
@@ -555,14 +556,19 @@ for {set r 0} {$r < $rows} {incr r} {
 # header lines for the mode and supply lanes
 set header_y [expr {$array_height + 1.0}]
 set header_pitch 1.0
+# Each column gets the supply lanes and the mode lanes of its own cells only,
+# because every lane crosses the signal tracks of every cell below it.
 for {set c 0} {$c < $cols} {incr c} {
-  set i 0
+  set used {vdd vss}
+  foreach row $floorplan { lappend used [dict get $lane_of [lindex $row $c]] }
+  set i -1
   foreach lane $lanes x $lane_x {
+    incr i
+    if {$lane ni $used} continue
     set lx [expr {$c * $cell_width + $x}]
     set hy [expr {$header_y + $i * $header_pitch}]
     paint_rect [expr {$lx - $lane_width / 2.0}] 0 [expr {$lx + $lane_width / 2.0}] [expr {$hy + 0.19}] metal4
     paint_via via3 $lx $hy h v
-    incr i
   }
 }
 set i 0
@@ -576,25 +582,37 @@ foreach lane $lanes {
 }
 set header_top [expr {$header_y + ([llength $lanes] - 1) * $header_pitch + 0.2}]
 
-# Signal straps sit over the left dummy column, which carries only the
-# supply tracks, so the buses end at the first and last active cells. Each
-# input strap lies between its own output and a bias strap, as does its twin.
-set straps {outp inp vbn en_x inn outn}
-set i 0
-foreach net $straps {
-  set sx [expr {$cell_width - 1.0 - $i * $strap_pitch}]
-  set bottom [expr {[dict get $track_y $net] - 0.19}]
-  set top [expr {($rows - 1) * $cell_height + [dict get $track_y $net] + 0.19}]
-  paint_rect [expr {$sx - $lane_width / 2.0}] $bottom [expr {$sx + $lane_width / 2.0}] $top metal4
-  for {set r 0} {$r < $rows} {incr r} {
-    set ty [expr {$r * $cell_height + [dict get $track_y $net]}]
-    paint_rect [expr {$sx - 0.2}] [expr {$ty - $track_width / 2.0}] $cell_width [expr {$ty + $track_width / 2.0}] metal3
-    paint_via via3 $sx $ty h v
+# Signal straps sit over the dummy columns, which carry only the supply
+# tracks, so the buses end at the first and last active cells. Side A's nets
+# are strapped on the left and side B's on the right, in mirror image, with a
+# bias strap between each output and its input.
+set straps {left {outn vbn inp} right {outp en_x inn}}
+set right_column [expr {($cols - 1) * $cell_width}]
+dict for {edge nets} $straps {
+  set i 0
+  foreach net $nets {
+    if {$edge eq "left"} {
+      set sx [expr {$cell_width - 1.0 - $i * $strap_pitch}]
+      set stub_x0 [expr {$sx - 0.2}]
+      set stub_x1 $cell_width
+    } else {
+      set sx [expr {$right_column + 1.0 + $i * $strap_pitch}]
+      set stub_x0 $right_column
+      set stub_x1 [expr {$sx + 0.2}]
+    }
+    set bottom [expr {[dict get $track_y $net] - 0.19}]
+    set top [expr {($rows - 1) * $cell_height + [dict get $track_y $net] + 0.19}]
+    paint_rect [expr {$sx - $lane_width / 2.0}] $bottom [expr {$sx + $lane_width / 2.0}] $top metal4
+    for {set r 0} {$r < $rows} {incr r} {
+      set ty [expr {$r * $cell_height + [dict get $track_y $net]}]
+      paint_rect $stub_x0 [expr {$ty - $track_width / 2.0}] $stub_x1 [expr {$ty + $track_width / 2.0}] metal3
+      paint_via via3 $sx $ty h v
+    }
+    set ly [dict get $track_y $net]
+    box values [on_grid [expr {$sx - 0.15}]]um [on_grid [expr {$ly - 0.15}]]um [on_grid [expr {$sx + 0.15}]]um [on_grid [expr {$ly + 0.15}]]um
+    label $net c metal4
+    incr i
   }
-  set ly [dict get $track_y $net]
-  box values [on_grid [expr {$sx - 0.15}]]um [on_grid [expr {$ly - 0.15}]]um [on_grid [expr {$sx + 0.15}]]um [on_grid [expr {$ly + 0.15}]]um
-  label $net c metal4
-  incr i
 }
 
 # substrate ring around the array, tied to vss
