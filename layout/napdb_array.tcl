@@ -27,7 +27,7 @@ set track_width 0.34
 set lane_pitch 0.7
 set lane_width 0.34
 set strap_pitch 1.2
-set drop_pitch 0.8
+set drop_pitch 1.2
 set gate_offset 0.44
 set run_gap 0.8
 set device_gap 0.9
@@ -93,6 +93,24 @@ set floorplan {
   {d i g3 i g3 g1 g2 l g3 i d}
 }
 set floorplan [lreverse $floorplan]
+
+# Each column carries the lanes of its own cells only, packed from the left,
+# because every lane crosses the signal tracks of every cell below it. The
+# dummy columns take their supplies from the tracks of their neighbours.
+set lane_of [dict create g0 g0 g1 g1 g2 g2 g3 g3 i vdd l vss]
+set column_lanes {}
+set lane_slots 0
+for {set c 0} {$c < [llength [lindex $floorplan 0]]} {incr c} {
+  set used {}
+  foreach row $floorplan {
+    set site [lindex $row $c]
+    if {$site ne "d"} { lappend used {*}[list [dict get $lane_of $site] vdd vss] }
+  }
+  set column {}
+  foreach lane $lanes { if {$lane in $used} { lappend column $lane } }
+  lappend column_lanes $column
+  set lane_slots [expr {max($lane_slots, [llength $column])}]
+}
 
 # helpers
 proc on_grid {value} {
@@ -277,9 +295,9 @@ set rf [draw_rf napdb_rf]
 
 # cell floorplan, in the frame of side A
 # The left zone carries the lanes, and the Rf drops run just right of it.
-set zone_width [expr {[llength $lanes] * $lane_pitch}]
+set zone_width [expr {$lane_slots * $lane_pitch}]
 set lane_x {}
-for {set i 0} {$i < [llength $lanes]} {incr i} {
+for {set i 0} {$i < $lane_slots} {incr i} {
   lappend lane_x [expr {$margin + ($i + 0.5) * $lane_pitch}]
 }
 set drop_x [expr {$margin + $zone_width + 0.3}]
@@ -436,8 +454,9 @@ proc draw_half {side mode} {
     }
     set ends [lsort -real -index 1 $ends]
 
-    # The lower end drops on the left, so no drop crosses the other's stub,
-    # and the output's drop is the short one.
+    # The lower end drops on the left, so no drop crosses the other's stub.
+    # The output's drop rises on metal3, because the output is the lowest
+    # track, which keeps the two drops on different layers.
     set nets [expr {$side eq "a" ? {ga outn} : {gb outp}}]
     set dx $drop_x
     foreach end $ends net $nets {
@@ -447,7 +466,13 @@ proc draw_half {side mode} {
       frame_rect [expr {$ex - 0.215}] [expr {$ey - 0.175}] [expr {$ex + 0.4}] [expr {$ey + 0.175}] metal1
       frame_via via1 [expr {$ex + 0.2}] $ey h h
       frame_rect [expr {$dx - 0.13}] [expr {$ey - 0.13}] [expr {$ex + 0.36}] [expr {$ey + 0.13}] metal2
-      lappend columns [list $dx [expr {$ey - 0.13}] $net]
+      if {$net in {outn outp}} {
+        frame_via via2 $dx $ey
+        frame_rect [expr {$dx - 0.15}] $ey [expr {$dx + 0.15}] [frame_track $net] metal3
+        lappend columns [list $dx [frame_track $net] $net]
+      } else {
+        lappend columns [list $dx [expr {$ey - 0.13}] $net]
+      }
       set dx [expr {$dx + $drop_pitch}]
     }
   }
@@ -532,23 +557,24 @@ set rows [llength $floorplan]
 set cols [llength [lindex $floorplan 0]]
 set array_width [expr {$cols * $cell_width}]
 set array_height [expr {$rows * $cell_height}]
-set lane_of [dict create g0 g0 g1 g1 g2 g2 g3 g3 i vdd l vss d vss]
 
 for {set r 0} {$r < $rows} {incr r} {
   for {set c 0} {$c < $cols} {incr c} {
     set site [lindex $floorplan $r $c]
+    set column [lindex $column_lanes $c]
     set x [expr {$c * $cell_width}]
     set y [expr {$r * $cell_height}]
     if {$site eq "d"} {
       place napdb_dummy $x $y
     } else {
       place napdb_cell $x $y
-      set lane [lsearch $lanes [dict get $lane_of $site]]
-      paint_via via3 [expr {$x + [lindex $lane_x $lane]}] [expr {$y + [dict get $track_y a]}] h v
+      set slot [lsearch $column [dict get $lane_of $site]]
+      paint_via via3 [expr {$x + [lindex $lane_x $slot]}] [expr {$y + [dict get $track_y a]}] h v
     }
     foreach net $supplies {
-      set lane [lsearch $lanes [string range $net 0 2]]
-      paint_via via3 [expr {$x + [lindex $lane_x $lane]}] [expr {$y + [dict get $track_y $net]}] h v
+      set slot [lsearch $column [string range $net 0 2]]
+      if {$slot < 0} continue
+      paint_via via3 [expr {$x + [lindex $lane_x $slot]}] [expr {$y + [dict get $track_y $net]}] h v
     }
   }
 }
@@ -556,17 +582,11 @@ for {set r 0} {$r < $rows} {incr r} {
 # header lines for the mode and supply lanes
 set header_y [expr {$array_height + 1.0}]
 set header_pitch 1.0
-# Each column gets the supply lanes and the mode lanes of its own cells only,
-# because every lane crosses the signal tracks of every cell below it.
 for {set c 0} {$c < $cols} {incr c} {
-  set used {vdd vss}
-  foreach row $floorplan { lappend used [dict get $lane_of [lindex $row $c]] }
-  set i -1
-  foreach lane $lanes x $lane_x {
-    incr i
-    if {$lane ni $used} continue
+  foreach lane [lindex $column_lanes $c] x $lane_x {
+    if {$lane eq ""} break
     set lx [expr {$c * $cell_width + $x}]
-    set hy [expr {$header_y + $i * $header_pitch}]
+    set hy [expr {$header_y + [lsearch $lanes $lane] * $header_pitch}]
     paint_rect [expr {$lx - $lane_width / 2.0}] 0 [expr {$lx + $lane_width / 2.0}] [expr {$hy + 0.19}] metal4
     paint_via via3 $lx $hy h v
   }
