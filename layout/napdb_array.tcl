@@ -82,7 +82,7 @@ set tracks {outn vss_a ga inp vdd_a en_x xa s xb a an f vbn vdd_b inn gb vss_b o
 set shared {inp outn vss_a vdd_a en_x vbn vdd_b vss_b outp inn}
 set supplies {vdd_a vdd_b vss_a vss_b}
 
-# Vertical metal4 lanes in every column, left to right
+# Vertical metal4 lanes, left to right where a column has them
 set lanes {g0 g1 g2 g3 vdd vss}
 
 # Array sites: row 0 at the bottom, columns 0 and 10 hold dummy cells.
@@ -104,7 +104,7 @@ for {set c 0} {$c < [llength [lindex $floorplan 0]]} {incr c} {
   set used {}
   foreach row $floorplan {
     set site [lindex $row $c]
-    if {$site ne "d"} { lappend used {*}[list [dict get $lane_of $site] vdd vss] }
+    if {$site ne "d"} { lappend used [dict get $lane_of $site] vdd vss }
   }
   set column {}
   foreach lane $lanes { if {$lane in $used} { lappend column $lane } }
