@@ -35,6 +35,6 @@ xtail f vbn vss vss sky130_fd_pr__nfet_01v8 w=21 l=1 nf=3 ad=4.06 as=4.06 pd=29.
 xfoot s en_x f vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=3 ad=0.81 as=0.81 pd=6.4 ps=6.4 $ above the tail for a small vbn kick at wake, 15 mV at ss_cold
 
 * shunt feedback
-xrfa outn ga vss sky130_fd_pr__res_high_po_0p35 l=200.03 $ 200 kohm, as extracted from eight folds of 25.41 um at w 0.35
+xrfa outn ga vss sky130_fd_pr__res_high_po_0p35 l=200.03 $ 200 kohm, the length extracted from eight segments of 25.41 um at w 0.35
 xrfb outp gb vss sky130_fd_pr__res_high_po_0p35 l=200.03 $ matches xrfa
 .ends napdb_cell

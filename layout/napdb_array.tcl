@@ -11,9 +11,9 @@ set upper_w 8.8;     set upper_l 0.35;   set upper_nf 2
 set lower_w 8;       set lower_l 0.35;   set lower_nf 2
 set tail_w 21;       set tail_l 1;       set tail_nf 3
 set foot_w 4.2;      set foot_l 0.15;    set foot_nf 3
-set rf_w 0.35;       set rf_l 200;       set rf_nx 8
+set rf_w 0.35;       set rf_l 200.03;    set rf_nx 8
 
-# Rf extracts this much shorter than drawn at eight folds (um), because of
+# Rf extracts this much shorter than drawn in eight segments (um), because of
 # the turns, so the segments are drawn longer by a share of it each. The
 # segments stay on a 0.01 um grid, where the loss is the same for every length.
 set rf_fold_loss 3.25
@@ -268,7 +268,7 @@ proc draw_mos {cell model width length fingers} {
 }
 
 # Draw Rf as one folded generator instance and find its two end contacts.
-# An even fold count puts both ends on the side that faces the drops.
+# An even segment count puts both ends on the side that faces the drops.
 proc draw_rf {cell} {
   global build rf_w rf_l rf_nx rf_fold_loss
   if {$rf_nx % 2} { error "napdb_array: rf_nx must be even, not $rf_nx" }
