@@ -1,0 +1,664 @@
+# napdb gain array layout
+
+# device sizes, as in cells/napdb_cell.spice
+set inv_n_w 0.42;    set inv_n_l 0.15
+set inv_p_w 0.84;    set inv_p_l 0.25
+set switch_n_w 4;    set switch_n_l 0.15
+set switch_p_w 6;    set switch_p_l 0.35
+set pair_n_w 8;      set pair_n_l 0.35;  set pair_n_nf 2
+set pair_p_w 8;      set pair_p_l 0.35;  set pair_p_nf 2
+set upper_w 8.8;     set upper_l 0.35;   set upper_nf 2
+set lower_w 8;       set lower_l 0.35;   set lower_nf 2
+set tail_w 21;       set tail_l 1;       set tail_nf 3
+set foot_w 4.2;      set foot_l 0.15;    set foot_nf 3
+set rf_w 0.35;       set rf_l 200.03;    set rf_nx 8
+
+# Rf extracts this much shorter than drawn in eight segments (um), because of
+# the turns, so the segments are drawn longer by a share of it each. The
+# segments stay on a 0.01 um grid, where the loss is the same for every length.
+set rf_fold_loss 3.25
+
+# wiring pitches and clearances (um)
+set grid 0.005
+set margin 1.0
+set track_pitch 0.8
+set signal_pitch 1.2
+set track_width 0.34
+set lane_pitch 0.7
+set lane_width 0.34
+set strap_pitch 1.2
+set drop_pitch 1.2
+set gate_offset 0.44
+set run_gap 0.8
+set device_gap 0.9
+set ring_clear 0.6
+set band_gap 0.8
+
+set build build/layout
+file delete -force $build/mag
+file mkdir $build/mag
+addpath $build/mag
+drc off
+
+# Each unit device: model, total width, length, fingers, drain, gate, source.
+set device_table [dict create \
+  xinvn [list sky130_fd_pr__nfet_01v8     $inv_n_w    $inv_n_l    1          an   a    vss] \
+  xsain [list sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1          inp  a    ga] \
+  xsaon [list sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1          outn an   ga] \
+  xsbin [list sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1          inn  a    gb] \
+  xsbon [list sky130_fd_pr__nfet_01v8_lvt $switch_n_w $switch_n_l 1          outp an   gb] \
+  xna   [list sky130_fd_pr__nfet_01v8_lvt $pair_n_w   $pair_n_l   $pair_n_nf outn ga   s] \
+  xnb   [list sky130_fd_pr__nfet_01v8_lvt $pair_n_w   $pair_n_l   $pair_n_nf outp gb   s] \
+  xabua [list sky130_fd_pr__nfet_01v8_lvt $upper_w    $upper_l    $upper_nf  vdd  ga   xa] \
+  xabla [list sky130_fd_pr__nfet_01v8_lvt $lower_w    $lower_l    $lower_nf  xa   gb   s] \
+  xablb [list sky130_fd_pr__nfet_01v8_lvt $lower_w    $lower_l    $lower_nf  xb   ga   s] \
+  xabub [list sky130_fd_pr__nfet_01v8_lvt $upper_w    $upper_l    $upper_nf  vdd  gb   xb] \
+  xfoot [list sky130_fd_pr__nfet_01v8     $foot_w     $foot_l     $foot_nf   s    en_x f] \
+  xtail [list sky130_fd_pr__nfet_01v8     $tail_w     $tail_l     $tail_nf   f    vbn  vss] \
+  xinvp [list sky130_fd_pr__pfet_01v8     $inv_p_w    $inv_p_l    1          an   a    vdd] \
+  xsaip [list sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          inp  an   ga] \
+  xsaop [list sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          outn a    ga] \
+  xsbip [list sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          inn  an   gb] \
+  xsbop [list sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 1          outp a    gb] \
+  xpa   [list sky130_fd_pr__pfet_01v8_lvt $pair_p_w   $pair_p_l   $pair_p_nf outn ga   vdd] \
+  xpb   [list sky130_fd_pr__pfet_01v8_lvt $pair_p_w   $pair_p_l   $pair_p_nf outp gb   vdd] \
+]
+
+# Side A (ga, outn) sits below the channel and side B (gb, outp) above it,
+# drawn as the mirror image of A. The matched devices lead each run, so that
+# the two sides line up and their nets stay on their own side of the cell.
+# Side B takes its adaptive-bias pair in the other order, because the columns
+# of xa and xb would otherwise meet where the two sides line up.
+set halves {
+  a {nmos {xsain xsaon xna xabua xablb xfoot xinvn} pmos {xsaip xsaop xpa xinvp}}
+  b {nmos {xsbin xsbon xnb xabla xabub xtail}       pmos {xsbip xsbop xpb}}
+}
+
+# Channel tracks from side A up to side B, symmetric about the middle. Each
+# side has its own supply tracks and reaches only the middle tracks that both
+# sides use, so no column of one side passes one of the other. Shared tracks
+# run the full cell width and join the neighbours by abutment.
+set tracks {outn vss_a ga inp vdd_a en_x xa s xb a an f vbn vdd_b inn gb vss_b outp}
+set shared {inp outn vss_a vdd_a en_x vbn vdd_b vss_b outp inn}
+set supplies {vdd_a vdd_b vss_a vss_b}
+
+# Vertical metal4 lanes, left to right where a column has them
+set lanes {g0 g1 g2 g3 vdd vss}
+
+# Array sites: row 0 at the bottom, columns 0 and 10 hold dummy cells.
+# g0 to g3 are the bit cells, i and l the input and load null cells, d a dummy.
+set floorplan {
+  {d i g3 l g2 g1 g3 i g3 i d}
+  {d l g3 g2 i g0 l g2 g3 l d}
+  {d i g3 i g3 g1 g2 l g3 i d}
+}
+set floorplan [lreverse $floorplan]
+
+# Each column carries the lanes of its own cells only, packed from the left,
+# because every lane crosses the signal tracks of every cell below it. The
+# dummy columns take their supplies from the tracks of their neighbours.
+set lane_of [dict create g0 g0 g1 g1 g2 g2 g3 g3 i vdd l vss]
+set column_lanes {}
+set lane_slots 0
+for {set c 0} {$c < [llength [lindex $floorplan 0]]} {incr c} {
+  set used {}
+  foreach row $floorplan {
+    set site [lindex $row $c]
+    if {$site ne "d"} { lappend used [dict get $lane_of $site] vdd vss }
+  }
+  set column {}
+  foreach lane $lanes { if {$lane in $used} { lappend column $lane } }
+  lappend column_lanes $column
+  set lane_slots [expr {max($lane_slots, [llength $column])}]
+}
+
+# helpers
+proc on_grid {value} {
+  global grid
+  return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc paint_rect {x0 y0 x1 y1 layer} {
+  box values [on_grid [expr {min($x0, $x1)}]]um [on_grid [expr {min($y0, $y1)}]]um \
+             [on_grid [expr {max($x0, $x1)}]]um [on_grid [expr {max($y0, $y1)}]]um
+  paint $layer
+}
+
+# Side B is drawn in the frame of side A and mirrored about the cell's middle.
+set mirror 0
+proc fy {y} {
+  global mirror cell_height
+  return [expr {$mirror ? $cell_height - $y : $y}]
+}
+
+proc frame_rect {x0 y0 x1 y1 layer} {
+  paint_rect $x0 [fy $y0] $x1 [fy $y1] $layer
+}
+
+proc frame_via {type x y args} {
+  paint_via $type $x [fy $y] {*}$args
+}
+
+proc frame_track {net} {
+  global track_y
+  return [fy [dict get $track_y $net]]
+}
+
+# Paint a via with its metal pads, each stretched along h or v where the
+# kit asks for a larger enclosure on one pair of sides.
+proc paint_via {type x y {lower v} {upper v}} {
+  set rule [dict get {
+    mcon {0.085 locali 0.0 0.0 metal1 0.03 0.06}
+    via1 {0.13 metal1 0.0 0.03 metal2 0.0 0.03}
+    via2 {0.14 metal2 0.0 0.045 metal3 0.025 0.0}
+    via3 {0.16 metal3 0.0 0.03 metal4 0.005 0.0}
+  } $type]
+  lassign $rule half bottom_layer bottom_all bottom_one top_layer top_all top_one
+  foreach layer [list $bottom_layer $top_layer] all [list $bottom_all $top_all] \
+          one [list $bottom_one $top_one] dir [list $lower $upper] {
+    if {$layer eq "locali"} continue
+    set hx [expr {$half + $all + ($dir eq "h" ? $one : 0.0)}]
+    set hy [expr {$half + $all + ($dir eq "v" ? $one : 0.0)}]
+    paint_rect [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] $layer
+  }
+  paint_rect [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $type
+}
+
+proc place {cell x y {orient 0}} {
+  box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+  getcell $cell $orient child 0 0 parent [on_grid $x]um [on_grid $y]um
+}
+
+# Read back a drawn cell's rectangles (um) by layer.
+proc read_rects {cell} {
+  global build
+  set handle [open $build/mag/$cell.mag]
+  set scale 0.01
+  set layer ""
+  set rects [dict create]
+  while {[gets $handle line] >= 0} {
+    if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+      set scale [expr {0.01 * $num / $den}]
+    } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+    } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+      dict lappend rects $layer [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] \
+                                     [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
+    }
+  }
+  close $handle
+  return $rects
+}
+
+proc bbox_of {rect_list} {
+  set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+  foreach r $rect_list {
+    lassign $r a b c d
+    set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+    set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+  }
+  return [list $x0 $y0 $x1 $y1]
+}
+
+proc touching {r s} {
+  lassign $r a b c d
+  lassign $s e f g h
+  return [expr {$a <= $g && $e <= $c && $b <= $h && $f <= $d}]
+}
+
+# Merge touching rectangles into shapes and return each shape's box.
+proc shapes {rect_list} {
+  set groups {}
+  foreach r $rect_list {
+    set merged [list $r]
+    set rest {}
+    foreach group $groups {
+      set hit 0
+      foreach s $group {
+        foreach m $merged { if {[touching $m $s]} { set hit 1; break } }
+        if {$hit} break
+      }
+      if {$hit} { set merged [concat $merged $group] } else { lappend rest $group }
+    }
+    set groups [concat $rest [list $merged]]
+  }
+  set boxes {}
+  foreach group $groups { lappend boxes [bbox_of $group] }
+  return $boxes
+}
+
+proc layer_rects {rects names} {
+  set out {}
+  foreach name $names {
+    if {[dict exists $rects $name]} { set out [concat $out [dict get $rects $name]] }
+  }
+  return $out
+}
+
+# Draw one transistor from the kit generator and find its terminals.
+proc draw_mos {cell model width length fingers} {
+  global build
+  load $cell
+  box values 0 0 0 0
+  set finger_w [expr {$width / $fingers}]
+  set params [dict merge [sky130::${model}_defaults] \
+    [list w $finger_w l $length nf $fingers topc 1 botc 0 guard 0 full_metal 1]]
+  sky130::${model}_draw $params
+  save $build/mag/$cell
+
+  set rects [read_rects $cell]
+  set body {}
+  dict for {layer list} $rects {
+    if {$layer ni {checkpaint nwell pwell}} { set body [concat $body $list] }
+  }
+  set body [bbox_of $body]
+  set diff [bbox_of [layer_rects $rects {ndiff pdiff ndiffc pdiffc}]]
+  lassign $diff dx0 dy0 dx1 dy1
+  set stripes {}
+  set gates {}
+  foreach shape [shapes [layer_rects $rects {metal1 viali}]] {
+    lassign $shape x0 y0 x1 y1
+    if {$y0 >= $dy1 || $y1 <= $dy0} {
+      lappend gates $shape
+    } else {
+      lappend stripes [list [expr {($x0 + $x1) / 2.0}] $y1]
+    }
+  }
+  set stripes [lsort -real -index 0 $stripes]
+  return [dict create diff $diff body $body stripes $stripes gates $gates]
+}
+
+# Draw Rf as one folded generator instance and find its two end contacts.
+# An even segment count puts both ends on the side that faces the drops.
+proc draw_rf {cell} {
+  global build rf_w rf_l rf_nx rf_fold_loss
+  if {$rf_nx % 2} { error "napdb_array: rf_nx must be even, not $rf_nx" }
+  load $cell
+  box values 0 0 0 0
+  set segment [format %.2f [expr {($rf_l + $rf_fold_loss) / $rf_nx}]]
+  set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+    [list w $rf_w l $segment nx $rf_nx snake 1 guard 1]]
+  sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+  save $build/mag/$cell
+  set rects [read_rects $cell]
+  set all {}
+  dict for {layer list} $rects { if {$layer ne "checkpaint"} { set all [concat $all $list] } }
+  return [dict create full [bbox_of $all] ends [layer_rects $rects xpolycontact]]
+}
+
+# unit devices
+set devices [dict create]
+dict for {name dev} $device_table {
+  lassign $dev model width length fingers
+  dict set devices $name [draw_mos napdb_$name $model $width $length $fingers]
+}
+set rf [draw_rf napdb_rf]
+
+# cell floorplan, in the frame of side A
+# The left zone carries the lanes, and the Rf drops run just right of it.
+set zone_width [expr {$lane_slots * $lane_pitch}]
+set lane_x {}
+for {set i 0} {$i < $lane_slots} {incr i} {
+  lappend lane_x [expr {$margin + ($i + 0.5) * $lane_pitch}]
+}
+set drop_x [expr {$margin + $zone_width + 0.3}]
+set rf_left [expr {$drop_x + 2 * $drop_pitch - 0.3}]
+lassign [dict get $rf full] rx0 ry0 rx1 ry1
+set rf_length [expr {$ry1 - $ry0}]
+set rf_height [expr {$rx1 - $rx0}]
+set rf_y0 $margin
+
+# Device tops line up under the channel, and Rf lies below the devices. The
+# devices of each type share one tap ring, whose side facing the channel is
+# the rail.
+set row_height 0
+dict for {name dev} $devices {
+  lassign [dict get $dev body] bx0 by0 bx1 by1
+  set row_height [expr {max($row_height, $by1 - $by0)}]
+}
+set ring_strip 0.17
+set well_overlap 0.18
+set row_y [expr {$rf_y0 + $rf_height + $band_gap + $well_overlap + $ring_strip + $ring_clear + $row_height}]
+
+# Both sides share the ring outlines, so the matched devices sit alike.
+set placed [dict create a {} b {}]
+set rings [dict create]
+set ring_x0 [expr {$rf_left + 0.5}]
+foreach kind {nmos pmos} {
+  set ring_x1 0
+  foreach side {a b} {
+    set x [expr {$ring_x0 + $ring_strip + $ring_clear}]
+    set lowest $row_y
+    foreach name [dict get $halves $side $kind] {
+      lassign [dict get $devices $name diff] dx0 dy0 dx1 dy1
+      lassign [dict get $devices $name body] bx0 by0 bx1 by1
+      set ox [expr {$x - $dx0}]
+      set oy [expr {$row_y - $by1}]
+      dict lappend placed $side [list $name $kind $ox $oy]
+      set lowest [expr {min($lowest, $oy + $by0)}]
+      set x [expr {$x + $dx1 - $dx0 + $device_gap}]
+    }
+    set ring_x1 [expr {max($ring_x1, $x - $device_gap + $ring_clear + $ring_strip)}]
+    dict set rings $side $kind [list [expr {$lowest - $ring_clear - $ring_strip}] \
+                                     [expr {$row_y + $ring_clear + $ring_strip}]]
+  }
+  foreach side {a b} {
+    lassign [dict get $rings $side $kind] y0 y1
+    dict set rings $side $kind [list $ring_x0 $y0 $ring_x1 $y1]
+  }
+  set ring_x0 [expr {$ring_x1 + $run_gap + 2 * $well_overlap}]
+}
+set rows_right [expr {$ring_x1 + $well_overlap}]
+set channel_y [expr {$row_y + $ring_clear + $ring_strip + $well_overlap + 0.3}]
+
+# Signal tracks get wide gaps, because their coupling to the neighbours
+# loads them more than their own width does.
+set signals {ga gb inp inn outp outn}
+set track_y [dict create]
+set y $channel_y
+set previous ""
+foreach net $tracks {
+  if {$previous ne ""} {
+    if {$net in $signals || $previous in $signals} {
+      set y [expr {$y + $signal_pitch}]
+    } else {
+      set y [expr {$y + $track_pitch}]
+    }
+  }
+  dict set track_y $net $y
+  set previous $net
+}
+set cell_width [on_grid [expr {max($rows_right, $rf_left + $rf_length) + $margin}]]
+set cell_height [on_grid [expr {$channel_y + $y}]]
+
+# Draw one side of the cell in the frame of side A, and return its columns.
+proc draw_half {side mode} {
+  global placed devices device_table rf track_y gate_offset rings ring_strip well_overlap
+  global rf_left rf_y0 rf_height drop_x drop_pitch cell_height mirror
+  set mirror [expr {$side eq "b"}]
+  set columns {}
+
+  # place the transistors
+  foreach item [dict get $placed $side] {
+    lassign $item name kind ox oy
+    lassign [dict get $device_table $name] model width length fingers drain gate source
+    place napdb_$name $ox [fy $oy] [expr {$mirror ? "v" : 0}]
+    if {$mode eq "dummy"} {
+      set body [expr {$kind eq "nmos" ? "vss" : "vdd"}]
+      set drain $body; set gate $body; set source $body
+    }
+
+    # source and drain stripes
+    set index 0
+    foreach stripe [dict get $devices $name stripes] {
+      lassign $stripe sx top
+      set sx [expr {$ox + $sx}]
+      set top [expr {$oy + $top}]
+      frame_rect [expr {$sx - 0.13}] [expr {$top - 0.32}] [expr {$sx + 0.13}] $top metal1
+      frame_via via1 $sx [expr {$top - 0.16}]
+      lappend columns [list $sx [expr {$top - 0.32}] [expr {$index % 2 ? $drain : $source}]]
+      incr index
+    }
+
+    # gate bars and column
+    set gx [expr {$ox + [lindex [lindex [dict get $devices $name stripes] end] 0] + $gate_offset}]
+    set gate_bottom 1e9
+    set bars [dict create]
+    foreach pad [dict get $devices $name gates] {
+      lassign $pad x0 y0 x1 y1
+      dict lappend bars [list $y0 $y1] $x0
+    }
+    dict for {span starts} $bars {
+      lassign $span y0 y1
+      set y0 [expr {$oy + $y0}]; set y1 [expr {$oy + $y1}]
+      set x0 [expr {$ox + [lindex [lsort -real $starts] 0]}]
+      frame_rect $x0 $y0 [expr {$gx + 0.16}] $y1 metal1
+      set yc [expr {($y0 + $y1) / 2.0}]
+      frame_via via1 $gx $yc h v
+      set gate_bottom [expr {min($gate_bottom, $yc - 0.16)}]
+    }
+    lappend columns [list $gx $gate_bottom $gate]
+  }
+
+  # tap rings, with the sides facing the channel as rails
+  foreach kind {nmos pmos} net {vss vdd} diff {psd nsd} contact {psc nsc} sub {psub nwell} {
+    lassign [dict get $rings $side $kind] x0 y0 x1 y1
+    set half [expr {$ring_strip / 2.0}]
+    set xc [on_grid [expr {($x0 + $x1) / 2.0}]]
+    set yc [on_grid [fy [expr {($y0 + $y1) / 2.0}]]]
+    box values ${xc}um ${yc}um ${xc}um ${yc}um
+    sky130::guard_ring [expr {$x1 - $x0 - $ring_strip}] [expr {$y1 - $y0 - $ring_strip}] \
+      [dict merge $sky130::ruleset [list plus_diff_type $diff plus_contact_type $contact \
+        sub_type $sub guard_sub_type $sub full_metal 1 viagt 100 viagb 100]]
+    if {$kind eq "pmos"} {
+      frame_rect [expr {$x0 - $well_overlap}] [expr {$y0 - $well_overlap}] \
+                 [expr {$x1 + $well_overlap}] [expr {$y1 + $well_overlap}] nwell
+    }
+    frame_rect $x0 [expr {$y1 - $half - 0.115}] $x1 [expr {$y1 - $half + 0.115}] metal1
+    set cx [expr {$x0 + 0.3}]
+    frame_via via1 $cx [expr {$y1 - $half}] h v
+    lappend columns [list $cx [expr {$y1 - $half - 0.16}] $net]
+  }
+
+  # Rf, folded segments horizontal, both ends at the left
+  if {$mode ne "dummy"} {
+    lassign [dict get $rf full] rx0 ry0 rx1 ry1
+    set ox [expr {$rf_left - $ry0}]
+    # A turn by 90 takes (x, y) to (y, -x). The folds are symmetric about
+    # their middle, so side B gets the same turn and its ends are read back.
+    set oy [expr {$mirror ? $cell_height - $rf_y0 - $rf_height + $rx1 : $rf_y0 + $rx1}]
+    place napdb_rf $ox $oy 90
+    set ends {}
+    foreach contact [dict get $rf ends] {
+      lassign $contact cx0 cy0 cx1 cy1
+      lappend ends [list [expr {$ox + $cy0}] [fy [expr {$oy - ($cx0 + $cx1) / 2.0}]]]
+    }
+    set ends [lsort -real -index 1 $ends]
+
+    # The lower end drops on the left, so no drop crosses the other's stub.
+    # The output's drop rises on metal3, because the output is the lowest
+    # track, which keeps the two drops on different layers.
+    set nets [expr {$side eq "a" ? {ga outn} : {gb outp}}]
+    set dx $drop_x
+    foreach end $ends net $nets {
+      lassign $end ex ey
+      frame_rect [expr {$ex - 0.2}] [expr {$ey - 0.175}] $ex [expr {$ey + 0.175}] locali
+      frame_via mcon [expr {$ex - 0.1}] $ey h h
+      frame_rect [expr {$ex - 0.215}] [expr {$ey - 0.175}] [expr {$ex + 0.4}] [expr {$ey + 0.175}] metal1
+      frame_via via1 [expr {$ex + 0.2}] $ey h h
+      frame_rect [expr {$dx - 0.13}] [expr {$ey - 0.13}] [expr {$ex + 0.36}] [expr {$ey + 0.13}] metal2
+      if {$net in {outn outp}} {
+        frame_via via2 $dx $ey
+        frame_rect [expr {$dx - 0.15}] $ey [expr {$dx + 0.15}] [frame_track $net] metal3
+        lappend columns [list $dx [frame_track $net] $net]
+      } else {
+        lappend columns [list $dx [expr {$ey - 0.13}] $net]
+      }
+      set dx [expr {$dx + $drop_pitch}]
+    }
+  }
+
+  # columns up to their tracks
+  set reach {}
+  foreach column $columns {
+    lassign $column cx bottom net
+    if {$net in {vdd vss}} { set net ${net}_$side }
+    set ty [frame_track $net]
+    if {$bottom < $ty} {
+      frame_rect [expr {$cx - 0.13}] $bottom [expr {$cx + 0.13}] [expr {$ty + 0.19}] metal2
+      lappend reach [list $cx $net 1]
+    } else {
+      lappend reach [list $cx $net 0]
+    }
+  }
+  set mirror 0
+  return $reach
+}
+
+# Draw the unit cell, or its dummy whose every device is shorted to its body.
+proc draw_unit {cell mode} {
+  global tracks shared supplies track_y track_width cell_width cell_height lane_x
+  load $cell
+  set span [dict create]
+  set vias [dict create]
+  foreach side {a b} {
+    foreach column [draw_half $side $mode] {
+      lassign $column cx net via
+      dict lappend span $net $cx
+      if {$via} { dict lappend vias $net $cx }
+    }
+  }
+  foreach x $lane_x { dict lappend span a $x }
+
+  # Columns of the two sides that meet at one track closer than a via pitch
+  # are bridged and share one via.
+  dict for {net xs} $vias {
+    set ty [dict get $track_y $net]
+    set last -1e9
+    foreach cx [lsort -real $xs] {
+      if {$cx - $last < 0.5} {
+        paint_rect [expr {$last - 0.13}] [expr {$ty - 0.19}] [expr {$cx + 0.13}] [expr {$ty + 0.19}] metal2
+      } else {
+        paint_via via2 $cx $ty
+        set last $cx
+      }
+    }
+  }
+
+  # channel tracks
+  foreach net $tracks {
+    set ty [dict get $track_y $net]
+    if {$mode eq "dummy" && $net ni $supplies} {
+      continue
+    } elseif {$net in $shared} {
+      set x0 0; set x1 $cell_width
+    } elseif {[dict exists $span $net]} {
+      set xs [lsort -real [dict get $span $net]]
+      set x0 [expr {[lindex $xs 0] - 0.3}]
+      set x1 [expr {[lindex $xs end] + 0.3}]
+    } else {
+      continue
+    }
+    paint_rect $x0 [expr {$ty - $track_width / 2.0}] $x1 [expr {$ty + $track_width / 2.0}] metal3
+  }
+
+  # fixed outline for abutment
+  box values 0 0 [on_grid $cell_width]um [on_grid $cell_height]um
+  property FIXED_BBOX "0 0 [expr {round($cell_width / 0.005)}] [expr {round($cell_height / 0.005)}]"
+}
+
+draw_unit napdb_cell active
+save $build/mag/napdb_cell
+draw_unit napdb_dummy dummy
+save $build/mag/napdb_dummy
+
+# array
+load napdb_array
+set rows [llength $floorplan]
+set cols [llength [lindex $floorplan 0]]
+set array_width [expr {$cols * $cell_width}]
+set array_height [expr {$rows * $cell_height}]
+
+for {set r 0} {$r < $rows} {incr r} {
+  for {set c 0} {$c < $cols} {incr c} {
+    set site [lindex $floorplan $r $c]
+    set column [lindex $column_lanes $c]
+    set x [expr {$c * $cell_width}]
+    set y [expr {$r * $cell_height}]
+    if {$site eq "d"} {
+      place napdb_dummy $x $y
+    } else {
+      place napdb_cell $x $y
+      set slot [lsearch $column [dict get $lane_of $site]]
+      paint_via via3 [expr {$x + [lindex $lane_x $slot]}] [expr {$y + [dict get $track_y a]}] h v
+    }
+    foreach net $supplies {
+      set slot [lsearch $column [string range $net 0 2]]
+      if {$slot < 0} continue
+      paint_via via3 [expr {$x + [lindex $lane_x $slot]}] [expr {$y + [dict get $track_y $net]}] h v
+    }
+  }
+}
+
+# header lines for the mode and supply lanes
+set header_y [expr {$array_height + 1.0}]
+set header_pitch 1.0
+for {set c 0} {$c < $cols} {incr c} {
+  foreach lane [lindex $column_lanes $c] x $lane_x {
+    if {$lane eq ""} break
+    set lx [expr {$c * $cell_width + $x}]
+    set hy [expr {$header_y + [lsearch $lanes $lane] * $header_pitch}]
+    paint_rect [expr {$lx - $lane_width / 2.0}] 0 [expr {$lx + $lane_width / 2.0}] [expr {$hy + 0.19}] metal4
+    paint_via via3 $lx $hy h v
+  }
+}
+set i 0
+foreach lane $lanes {
+  set hy [expr {$header_y + $i * $header_pitch}]
+  paint_rect -0.5 [expr {$hy - 0.2}] [expr {$array_width + 0.5}] [expr {$hy + 0.2}] metal3
+  paint_rect -0.5 [expr {$hy - 0.2}] 0.0 [expr {$hy + 0.2}] metal3
+  box values [on_grid -0.4]um [on_grid [expr {$hy - 0.15}]]um [on_grid -0.1]um [on_grid [expr {$hy + 0.15}]]um
+  label $lane c metal3
+  incr i
+}
+set header_top [expr {$header_y + ([llength $lanes] - 1) * $header_pitch + 0.2}]
+
+# Signal straps sit over the dummy columns, which carry only the supply
+# tracks, so the buses end at the first and last active cells. Side A's nets
+# are strapped on the left and side B's on the right, in mirror image, with a
+# bias strap between each output and its input.
+set straps {left {outn vbn inp} right {outp en_x inn}}
+set right_column [expr {($cols - 1) * $cell_width}]
+dict for {edge nets} $straps {
+  set i 0
+  foreach net $nets {
+    if {$edge eq "left"} {
+      set sx [expr {$cell_width - 1.0 - $i * $strap_pitch}]
+      set stub_x0 [expr {$sx - 0.2}]
+      set stub_x1 $cell_width
+    } else {
+      set sx [expr {$right_column + 1.0 + $i * $strap_pitch}]
+      set stub_x0 $right_column
+      set stub_x1 [expr {$sx + 0.2}]
+    }
+    set bottom [expr {[dict get $track_y $net] - 0.19}]
+    set top [expr {($rows - 1) * $cell_height + [dict get $track_y $net] + 0.19}]
+    paint_rect [expr {$sx - $lane_width / 2.0}] $bottom [expr {$sx + $lane_width / 2.0}] $top metal4
+    for {set r 0} {$r < $rows} {incr r} {
+      set ty [expr {$r * $cell_height + [dict get $track_y $net]}]
+      paint_rect $stub_x0 [expr {$ty - $track_width / 2.0}] $stub_x1 [expr {$ty + $track_width / 2.0}] metal3
+      paint_via via3 $sx $ty h v
+    }
+    set ly [dict get $track_y $net]
+    box values [on_grid [expr {$sx - 0.15}]]um [on_grid [expr {$ly - 0.15}]]um [on_grid [expr {$sx + 0.15}]]um [on_grid [expr {$ly + 0.15}]]um
+    label $net c metal4
+    incr i
+  }
+}
+
+# substrate ring around the array, tied to vss
+set ring_margin 2.0
+set ring_x0 [expr {-$ring_margin}]
+set ring_x1 [expr {$array_width - $ring_x0}]
+set ring_y0 [expr {-$ring_margin}]
+set ring_y1 [expr {$header_top + $ring_margin}]
+box values [on_grid [expr {($ring_x0 + $ring_x1) / 2.0}]]um [on_grid [expr {($ring_y0 + $ring_y1) / 2.0}]]um \
+           [on_grid [expr {($ring_x0 + $ring_x1) / 2.0}]]um [on_grid [expr {($ring_y0 + $ring_y1) / 2.0}]]um
+set ring_params [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc \
+  sub_type psub guard_sub_type psub full_metal 1 viagb 100 viagt 100}]
+sky130::guard_ring [expr {$ring_x1 - $ring_x0}] [expr {$ring_y1 - $ring_y0}] $ring_params
+
+# Tie the ring's top side down to the vss header line.
+set vss_lane [lsearch $lanes vss]
+set vss_y [expr {$header_y + $vss_lane * $header_pitch}]
+foreach tx [list [expr {$ring_x0 + 3.0}] [expr {$ring_x1 - 3.0}]] {
+  paint_via via1 $tx $ring_y1 h v
+  paint_rect [expr {$tx - 0.13}] [expr {$vss_y - 0.19}] [expr {$tx + 0.13}] [expr {$ring_y1 + 0.16}] metal2
+  paint_via via2 $tx $vss_y
+}
+paint_rect [expr {$ring_x0 + 2.8}] [expr {$vss_y - 0.2}] [expr {$ring_x1 - 2.8}] [expr {$vss_y + 0.2}] metal3
+
+# write the GDS
+select top cell
+gds write $build/napdb_array.gds
+puts "napdb_array: cell [on_grid $cell_width] x [on_grid $cell_height] um, array [on_grid [expr {$ring_x1 - $ring_x0}]] x [on_grid [expr {$ring_y1 - $ring_y0}]] um"
+quit -noprompt
