@@ -6,7 +6,7 @@ VDD      ?= 1.8
 TEMP     ?= 27
 CODE     ?= 15
 PYTHON   ?= python3
-BENCHES  := cell gain ac twotone noise wake function startup
+BENCHES  := cell gain ac twotone noise wake rewake function startup
 
 # The kit's passives follow the process unless RES and CAP are given.
 RES_tt := typical
@@ -33,19 +33,20 @@ $(SIM_CONFIG): $(CONFIG) FORCE
 
 FORCE:
 
-sim: $(SIM_CONFIG)
+sim: $(SIM_CONFIG) layout
 	@set -e; for bench in $(BENCHES); do $(call SIM,$$bench); done
 
-cell gain ac noise wake function startup: $(SIM_CONFIG)
+cell gain ac noise wake rewake function startup: $(SIM_CONFIG) layout
 	$(call SIM,$@)
 
-twotone: $(SIM_CONFIG)
+twotone: $(SIM_CONFIG) layout
 	$(call SIM,twotone) --at code=$(CODE)
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
+	signoff run $(ARRAY_CONFIG)
 	signoff run $(CONFIG)
 
 test: pytest signoff
@@ -55,20 +56,24 @@ ARRAY_CONFIG := signoff/napdb_array.toml
 MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE   ?= $(PYTHON)
 
-layout:
+ARRAY_GDS    := build/layout/napdb_array.gds
+
+layout: $(ARRAY_GDS)
+
+$(ARRAY_GDS): layout/napdb_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/napdb_array.tcl
 
 # picture for the documents, from the GDS with the klayout module
 png: layout
 	$(PYTHON_EXE) layout/napdb_array_png.py
 
-drc:
+drc: layout
 	signoff run $(ARRAY_CONFIG) --only drc -j 2 --out build/runs/drc
 
-lvs:
+lvs: layout
 	signoff run $(ARRAY_CONFIG) --only lvs -j 2 --out build/runs/lvs
 
-pex:
+pex: layout
 	signoff extract $(ARRAY_CONFIG) napdb_array
 
 model datasheet:

@@ -1,6 +1,4 @@
 napdb frequency response at codes 0 and 15
-.include cells/napdb_wires.spice
-.include cells/napdb_array.spice
 .include cells/napdb.spice
 
 * supply and reference

@@ -1,4 +1,5 @@
 napdb unit cell design bench
+.include cells/napdb_cell.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -1,6 +1,4 @@
 napdb whole circuit stepped through codes 0 to 15
-.include cells/napdb_wires.spice
-.include cells/napdb_array.spice
 .include cells/napdb.spice
 
 * supply and reference

@@ -1,6 +1,4 @@
 napdb gain against code at 20 MHz
-.include cells/napdb_wires.spice
-.include cells/napdb_array.spice
 .include cells/napdb.spice
 
 * supply and reference

@@ -1,6 +1,4 @@
 napdb input-referred noise at 10 MHz, code 15
-.include cells/napdb_wires.spice
-.include cells/napdb_array.spice
 .include cells/napdb.spice
 
 * supply and reference

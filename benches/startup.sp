@@ -1,6 +1,4 @@
 napdb start-up from a supply ramp, codes 0 and 15
-.include cells/napdb_wires.spice
-.include cells/napdb_array.spice
 .include cells/napdb.spice
 
 * supply and reference ramp from 0 in 1 us

@@ -1,6 +1,4 @@
 napdb two-tone intermodulation at 19 and 21 MHz
-.include cells/napdb_wires.spice
-.include cells/napdb_array.spice
 .include cells/napdb.spice
 
 * code under test, set from the command line with --at code=N
