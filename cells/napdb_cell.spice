@@ -35,6 +35,22 @@ xtail f vbn vss vss sky130_fd_pr__nfet_01v8 w=21 l=1 nf=3 ad=4.06 as=4.06 pd=29.
 xfoot s en_x f vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=3 ad=0.81 as=0.81 pd=6.4 ps=6.4 $ above the tail for a small vbn kick at wake, 15 mV at ss_cold
 
 * shunt feedback
-xrfa outn ga vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, lowest law error with N_in = 7
-xrfb outp gb vss sky130_fd_pr__res_high_po w=0.35 l=200 $ matches xrfa
+* Each Rf is drawn as eight series segments, and every segment adds its own contact heads, so
+* the schematic carries the segments. One line of the same total length simulates 3.4 % low.
+xrfa1 outn rfa1 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ 200 kohm in eight segments, lowest law error with N_in = 7
+xrfa2 rfa1 rfa2 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ 24.15 um keeps each segment 29.4 um tall with its guard ring
+xrfa3 rfa2 rfa3 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ as xrfa1
+xrfa4 rfa3 rfa4 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ as xrfa1
+xrfa5 rfa4 rfa5 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ as xrfa1
+xrfa6 rfa5 rfa6 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ as xrfa1
+xrfa7 rfa6 rfa7 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ as xrfa1
+xrfa8 rfa7 ga vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ as xrfa1
+xrfb1 outp rfb1 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ matches xrfa1
+xrfb2 rfb1 rfb2 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ matches xrfa2
+xrfb3 rfb2 rfb3 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ matches xrfa3
+xrfb4 rfb3 rfb4 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ matches xrfa4
+xrfb5 rfb4 rfb5 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ matches xrfa5
+xrfb6 rfb5 rfb6 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ matches xrfa6
+xrfb7 rfb6 rfb7 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ matches xrfa7
+xrfb8 rfb7 gb vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ matches xrfa8
 .ends napdb_cell
