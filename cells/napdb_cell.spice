@@ -19,26 +19,26 @@ xsbon outp an gb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xsbop outp a gb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xsaip
 
 * inverter pair
-xna outn ga s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ low Vgs for the stack at ss_cold, 20 uA
-xnb outp gb s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ matches xna
-xpa outn ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ trades V_cm against gds at ff_hot
-xpb outp gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ matches xpa
+xna outn ga s vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.35 nf=2 ad=1.09 as=2.18 pd=4.33 ps=8.66 $ 33 uA a side in strong enough inversion for IM3 at ss_cold, margin 90 mV there
+xnb outp gb s vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.35 nf=2 ad=1.09 as=2.18 pd=4.33 ps=8.66 $ matches xna
+xpa outn ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.3 l=0.35 nf=2 ad=1.93 as=3.86 pd=7.23 ps=14.46 $ width in step with the pair current, so V_cm stays at 1.31 V at tt
+xpb outp gb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.3 l=0.35 nf=2 ad=1.93 as=3.86 pd=7.23 ps=14.46 $ matches xpa
 
 * adaptive bias
-xabua vdd ga xa vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=0.35 nf=2 ad=1.28 as=2.55 pd=5.0 ps=10.0 $ alpha = 1.1, stays saturated
-xabla xa gb s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ equals the pair, triode at rest
-xabub vdd gb xb vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=0.35 nf=2 ad=1.28 as=2.55 pd=5.0 ps=10.0 $ as xabua
-xablb xb ga s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ as xabla
+xabua vdd ga xa vss sky130_fd_pr__nfet_01v8_lvt w=8.25 l=0.35 nf=2 ad=1.2 as=2.39 pd=4.71 ps=9.41 $ alpha = 1.1, stays saturated
+xabla xa gb s vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.35 nf=2 ad=1.09 as=2.18 pd=4.33 ps=8.66 $ equals the pair, triode at rest
+xabub vdd gb xb vss sky130_fd_pr__nfet_01v8_lvt w=8.25 l=0.35 nf=2 ad=1.2 as=2.39 pd=4.71 ps=9.41 $ as xabua
+xablb xb ga s vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.35 nf=2 ad=1.09 as=2.18 pd=4.33 ps=8.66 $ as xabla
 
 * tail and footer
-xtail f vbn vss vss sky130_fd_pr__nfet_01v8 w=21 l=1 nf=3 ad=4.06 as=4.06 pd=29.2 ps=29.2 $ three reference fingers for 60 uA, margin 0.13 V at ss_cold
+xtail f vbn vss vss sky130_fd_pr__nfet_01v8 w=52.5 l=1.5 nf=5 ad=9.14 as=9.14 pd=64.74 ps=64.74 $ five reference fingers for 100 uA; l 1.5 holds start-up near 200 ns at ss_cold
 xfoot s en_x f vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=3 ad=0.81 as=0.81 pd=6.4 ps=6.4 $ above the tail for a small vbn kick at wake, 15 mV at ss_cold
 
 * shunt feedback
 * Each Rf is drawn as eight series segments, and every segment adds its own contact heads, so
 * the schematic carries the segments. One line of the same total length simulates 3.4 % low.
 xrfa1 outn rfa1 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ 200 kohm in eight segments, lowest law error with N_in = 7
-xrfa2 rfa1 rfa2 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ 24.15 um keeps each segment 29.4 um tall with its guard ring
+xrfa2 rfa1 rfa2 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ 24.15 um keeps the folded Rf about 30 um tall with its guard ring
 xrfa3 rfa2 rfa3 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ as xrfa1
 xrfa4 rfa3 rfa4 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ as xrfa1
 xrfa5 rfa4 rfa5 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ as xrfa1
