@@ -31,7 +31,7 @@ xabub vdd gb xb vss sky130_fd_pr__nfet_01v8_lvt w=8.25 l=0.35 nf=2 ad=1.2 as=2.3
 xablb xb ga s vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.35 nf=2 ad=1.09 as=2.18 pd=4.33 ps=8.66 $ as xabla
 
 * tail and footer
-xtail f vbn vss vss sky130_fd_pr__nfet_01v8 w=52.5 l=1.5 nf=5 ad=9.14 as=9.14 pd=64.74 ps=64.74 $ five reference fingers for 100 uA; l 1.5 holds start-up near 200 ns at ss_cold
+xtail f vbn vss vss sky130_fd_pr__nfet_01v8 w=52.5 l=1.5 nf=5 ad=9.14 as=9.14 pd=64.74 ps=64.74 $ five reference fingers for 100 uA, and l 1.5 holds start-up near 200 ns at ss_cold
 xfoot s en_x f vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=3 ad=0.81 as=0.81 pd=6.4 ps=6.4 $ above the tail for a small vbn kick at wake, 15 mV at ss_cold
 
 * shunt feedback
