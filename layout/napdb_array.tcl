@@ -5,11 +5,11 @@ set inv_n_w 0.42;    set inv_n_l 0.15
 set inv_p_w 0.84;    set inv_p_l 0.25
 set switch_n_w 4;    set switch_n_l 0.15
 set switch_p_w 6;    set switch_p_l 0.35
-set pair_n_w 8;      set pair_n_l 0.35;  set pair_n_nf 2
-set pair_p_w 8;      set pair_p_l 0.35;  set pair_p_nf 2
-set upper_w 8.8;     set upper_l 0.35;   set upper_nf 2
-set lower_w 8;       set lower_l 0.35;   set lower_nf 2
-set tail_w 21;       set tail_l 1;       set tail_nf 3
+set pair_n_w 7.5;    set pair_n_l 0.35;  set pair_n_nf 2
+set pair_p_w 13.3;   set pair_p_l 0.35;  set pair_p_nf 2
+set upper_w 8.25;    set upper_l 0.35;   set upper_nf 2
+set lower_w 7.5;     set lower_l 0.35;   set lower_nf 2
+set tail_w 52.5;     set tail_l 1.5;     set tail_nf 5
 set foot_w 4.2;      set foot_l 0.15;    set foot_nf 3
 set rf_w 0.35;       set rf_l 200.03;    set rf_nx 8
 
