@@ -58,5 +58,5 @@ xoffo outp en_x outn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=
 * The tails give channel charge back to vbn as they leave triode at wake. This device takes
 * up about as much when enb falls and its channel forms, and it follows the tails' overdrive
 * over the corners, which a plain capacitor from enb does not.
-xkick enb vbn enb vss sky130_fd_pr__nfet_01v8 w=13 l=13 ad=3.77 as=3.77 pd=26.6 ps=26.6 $ about 0.9 of the tails' charge, best over the corners
+xkick enb vbn enb vss sky130_fd_pr__nfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gate area in step with the 100 uA tails, 640 um2 against their 2130
 .ends napdb_pd
