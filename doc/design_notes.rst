@@ -1,11 +1,13 @@
 napdb design notes
 ==================
 
-These notes give the reasons behind the first-cut sizes and keep every design
-failure met so far, with its cause and fix. Every figure names the run that
-made it. ``signoff sim`` runs are on the schematic with estimated wire loads
-(``cells/napdb_wires.spice``), at the corners of
-``signoff/napdb.limits.toml``.
+These notes give the reasons behind the sizes and keep every design failure
+met so far, with its cause and fix. Every figure names the run that made it.
+Since the gain array was drawn, ``signoff sim signoff/napdb.toml`` and
+``signoff run`` simulate it from its extracted layout, with the mirror and
+the power-down block as schematics, at the corners of
+``signoff/napdb.limits.toml``. Figures from before the layout existed say so.
+They were taken on the schematic array with estimated wire loads.
 
 Unit cell
 ---------
@@ -21,26 +23,103 @@ rest, and the upper one is 1.1 times wider (alpha = 1.1) and stays saturated.
 A large input cuts one stack off, so the pair receives more current just as
 its gm would fall. Four transmission gates put the cell's gates on the array
 input (``a`` high) or on its own outputs (``a`` low), and a 200 kohm
-res_high_po from each output to its own gate sets the common mode.
+res_high_po_0p35 from each output to its own gate sets the common mode. Each
+tail carries 100 uA, five times ibias, because the cell-to-cell gm mismatch
+falls with current (see Mismatch below).
 
 The table is the design bench, ``signoff sim signoff/napdb.toml cell --corner
 CORNER`` (also ``make cell``). gm and gds are per side, in Gm mode, at 10 MHz.
 
-=============== ======= ======= ======= =======
-Figure          tt      ss_cold ss_hot  ff_hot
-=============== ======= ======= ======= =======
-V_cm (V)        1.319   0.951   1.132   1.664
-gm_u (uS)       529     586     470     477
-gds_u (uS)      29.2    33.1    26.9    38.7
-tail (uA)       59.5    56.9    58.9    60.7
-tail margin (mV) 470    132     271     783
-switch Ron (ohm) 939    2971    1560    665
-=============== ======= ======= ======= =======
+================ ======= ======= ======= =======
+Figure           tt      ss_cold ss_hot  ff_hot
+================ ======= ======= ======= =======
+V_cm (V)         1.309   0.941   1.123   1.656
+gm_u (uS)        813     903     723     738
+gds_u (uS)       45.7    52.5    42.1    56.4
+tail (uA)        98.9    93.9    97.7    101.1
+tail margin (mV) 418     90      213     724
+footer drop (mV) 39.6    23.5    50.1    63.7
+switch Ron (ohm) 952     3125    1587    669
+================ ======= ======= ======= =======
 
-V_cm is vdd less the PMOS source-gate voltage, so it moves from 0.95 V to
+V_cm is vdd less the PMOS source-gate voltage, so it moves from 0.94 V to
 1.66 V over the corners. The ADC that follows must accept that range. The
-stack is tightest at ss_cold, where the tail still has 132 mV above its
-Vdsat.
+stack is tightest at ss_cold, where the tail still has 90 mV above its
+Vdsat. The footer drops more than the plan's 20 mV at tt and the hot
+corners, where the tail has 213 mV or more to spare, so it was left at
+4.2 um.
+
+Mismatch
+--------
+
+The code 7 to 8 step follows the unit cells' gm mismatch. With 60 uA tails
+its sigma over 300 samples at tt was 0.057 dB, against the specification's
+stretch 0.05 dB. The cell bench carries a second Gm cell on the same gates,
+so that the difference of the two (over root 2) gives the cell-to-cell part
+alone, without the mirror and V_cm that every cell shares. The split below
+comes from 300 samples at tt of that bench in a scratch configuration that
+adds sigma rows on its figures, first on the whole cell and then with the
+mismatch of every device group but one removed (``mult=1e8`` on the others,
+which in the kit's models scales only the mismatch term). These runs were
+made on the first-cut cell, before the layout existed.
+
+=============================== =========================
+Part                            cell-to-cell gm sigma (%)
+=============================== =========================
+whole cell                      1.19
+tail alone                      0.49
+PMOS pair alone                 0.66
+NMOS pair alone                 0.76
+adaptive-bias stacks alone      0.49
+switches, inverter and footer   0.004
+=============================== =========================
+
+The tail is not the main part. A tail four times larger in area left 1.13 %,
+and changing the pair's width at fixed current barely moved it, because the
+pair, the stacks and the PMOS devices are fixed at L 0.35 um and sit in
+moderate to strong inversion. More current per cell does move it. Two sizing
+attempts were recorded, each run at every corner on the gain, ac, twotone,
+wake and startup benches, on noise at ss_hot, and with 300 samples of the
+cell and gain benches at tt (schematic array with estimated wire loads).
+
+=========================== ======================= =======================
+Figure                      attempt 1 (built)       attempt 2
+=========================== ======================= =======================
+tail                        100 uA, W 52.5 L 1.5    80 uA, W 42 L 1.5
+pair, stacks, PMOS width    7.5, 8.25, 13.3 um      6, 6.6, 10.6 um
+cell-to-cell gm sigma       0.90 %                  0.99 %
+step sigma, 300 samples     0.040 dB                0.044 dB
+IM3 at ss_cold              -60.8 dBc               -61.1 dBc
+bandwidth at ss_hot         397 MHz                 393 MHz
+wake, worst corner          45.6 ns                 160.1 ns
+active power at tt          4.89 mW                 3.90 mW
+=========================== ======================= =======================
+
+Attempt 1 was kept, because its step sigma is inside the plan's 0.04 dB and
+it leaves the most bandwidth for the extracted layout. Its active power is
+above the plan's 4.0 mW budget and inside the specification's 6.5 mW. The
+PMOS width moves in step with the pair current, so V_cm stays at 1.31 V at
+tt. IM3 at ss_cold improved with it, because it follows the pair's inversion
+level there rather than the tail.
+
+Shunt resistor
+--------------
+
+Each Rf is drawn by the kit's generator as one sky130_fd_pr__res_high_po_0p35
+snake of eight 25.41 um segments at w 0.35 um. Magic extracts it as one
+res_high_po_0p35 of l = 200.03 um, because the seven turns take 3.25 um off
+the drawn 203.28 um, and the schematics name that device and length. In this
+kit res_high_po_0p35 calls the generic res_high_po at w 0.35, so the name
+costs nothing in value. The extracted length gives 199.95 kohm at tt (an
+ngspice run with the sign-off run's tt models), the value that the law was
+centred on.
+
+Note that the extracted length does not follow the drawn one smoothly.
+Segments on a 0.01 um grid lose 3.25 um in all, and segments at odd
+multiples of 0.005 um lose 2.55 um, so the layout script rounds the segment
+length to 0.01 um. Eight separate straight segments strapped on metal would
+extract as eight devices at their drawn length, and each then adds its own
+contact heads, so one line of their total length simulates 3.4 % low.
 
 Gain-law centring
 -----------------
@@ -52,40 +131,89 @@ null cells and N_load = 5 load null cells, 27 cells in all. The gain is
 
 with x = 1 / (gm_u Rf) and k_gds = 27 gds_u / gm_u, divided at the input by
 the source resistance against Rf's Miller resistance, Rf / ((c + N_in)(1 + A))
-per side. From the cell bench above, k_gds is 1.49 (tt), 1.53 (ss_cold), 1.55
-(ss_hot) and 2.19 (ff_hot), so N_load + k_gds runs from 6.49 to 7.19. The
-gain bench fits N_load + k to the gains at the pins (``nk_fit``) and finds
-6.49, 6.53, 6.55 and 7.19 in the same ``signoff run``, which confirms the
-cell figures.
+per side. From the cell bench above, k_gds is 1.52 (tt), 1.57 (ss_cold),
+1.57 (ss_hot) and 2.07 (ff_hot). The gain bench fits N_load + k to the gains
+at the pins (``nk_fit``) and finds 6.52, 6.57, 6.57 and 7.07 in the sign-off
+run, which agrees with the cell figures.
 
-The nodal law was swept over N_in, N_load and Rf with gm_u near 0.5 mS.
-N_in = 7 gives its lowest law error, 0.34 dB, for N_load + k near 6.4 with Rf
-= 200 kohm, and the error grows on either side. N_in = 8 keeps the error
-nearer 0.3 dB but leaves the span within a few tenths of a dB of 18 dB at
-ff_hot. N_in = 7, N_load = 5 and Rf = 200 kohm were chosen. The ``signoff
-run`` of the same tree gives a gain error of 0.35 dB at tt, ss_cold and
-ss_hot and 0.40 dB at ff_hot, and a span from 19.36 dB (ff_hot) to 19.97 dB
+The nodal law was swept over N_in, N_load and Rf on the first cut, with gm_u
+near 0.5 mS. N_in = 7 gives its lowest law error, 0.34 dB, for N_load + k
+near 6.4 with Rf = 200 kohm, and the error grows on either side. N_in = 8
+keeps the error nearer 0.3 dB but leaves the span within a few tenths of a dB
+of 18 dB at ff_hot. N_in = 7, N_load = 5 and Rf = 200 kohm were chosen, and
+the larger tails of attempt 1 did not move the law enough to re-centre it.
+The sign-off run gives a gain error of 0.34 to 0.35 dB at tt, ss_cold and
+ss_hot and 0.39 dB at ff_hot, and a span from 19.45 dB (ff_hot) to 19.94 dB
 (tt). ff_hot lies above the plan's 0.35 dB law budget because its PMOS
-output conductance raises k_gds by about 0.65. Mismatch at every corner is
+output conductance raises k_gds by about 0.5. Mismatch at every corner is
 therefore a row of the project's own (``gain_error_mismatch_corners``),
-whose worst sample is 0.42 dB at ff_hot.
+whose worst sample is 0.41 dB at ff_hot.
 
 Power-down and wake-up
 ----------------------
 
 While ``en`` is low the footers open and the mirror stays biased. The PMOS
 devices still pull every array node towards vdd, so the power-down block
-does not try to hold V_cm. It ties inp, inn, outp and outn together, and keeps
-them tied for 35 to 65 ns after ``en`` rises, through an RC delay (a
-res_high_po of about 150 kohm and a 290 fF MIM capacitor into two inverters).
-The running array then pulls the inputs and their 2 pF of source capacitance
-down through the ties rather than through Rf / N_in. A MOS capacitor from
-``enb`` to ``vbn`` returns the charge that the tails take from ``vbn`` as they
-leave triode at wake-up.
+does not try to hold V_cm. Two PMOS devices gated by ``en_x`` short inp to
+inn and outp to outn, so that the outputs carry no signal (at least 38.7 dB
+below the source EMF at 50 MHz in the sign-off run). When ``en`` rises, the
+four signal nodes are tied together through an RC delay of about 150 kohm
+(res_high_po) and 290 fF (MIM) into two inverters, gated with ``en_x``. The
+hold lasts from 34 ns at ff_hot to 62 ns at ss_cold in a scratch deck of the
+power-down block alone. The running array then pulls the inputs and their 2 pF
+of source capacitance down through the ties rather than through Rf / N_in.
+A PMOS on the delay node charges it to vdd within 6 ns of ``en`` falling, so
+the hold is whole however short the off time was.
+
+The tails give channel charge back to ``vbn`` as they leave triode at wake.
+A 32 by 20 um nfet_01v8 from ``enb`` takes up about as much when its channel
+forms. The mirror's filter on ``vbn`` (3.5 kohm into about 18 pF of gates)
+sets how fast the rest of the kick settles.
 
 The footers sit between the pair's common source and the tail drains, so
 every tail source is at vss like the mirror diode's, and the mirror needs no
 footer twin.
+
+Drawn array
+-----------
+
+The array is drawn by ``layout/napdb_array.tcl`` (``make layout``) from the
+kit's device generators. The unit cell is drawn once as two mirrored halves
+about a channel of horizontal tracks: side A (ga, outn, inp) below it and
+side B (gb, outp, inn) above it, each half with its own Rf beside its device
+row and its own supply tracks. The outputs are the tracks nearest the
+devices, and no input runs beside the opposite output. The cells sit in a
+grid of 3 rows by 11 columns, with a dummy cell (shorted devices, which LVS
+drops) at both ends of every row. The mode lanes g0 to g3, vdd and vss run
+vertically on metal4, and each column carries only the lanes of its own
+cells. A substrate ring surrounds the array.
+
+=== ==== ==== ==== ==== ==== ==== ==== ==== ==== ===
+row  0    1    2    3    4    5    6    7    8    9  10
+=== ==== ==== ==== ==== ==== ==== ==== ==== ==== ===
+2   d    i    g3   l    g2   g1   g3   i    g3   i   d
+1   d    l    g3   g2   i    g0   l    g2   g3   l   d
+0   d    i    g3   i    g3   g1   g2   l    g3   i   d
+=== ==== ==== ==== ==== ==== ==== ==== ==== ==== ===
+
+Here i is an input null cell, l a load null cell and d a dummy. g0 sits at
+the centre, and g1, g2 and g3 are symmetric about it. Exact common centroid
+is impossible with the odd groups, so the input null cells sit 0.14 of a
+column left of the centre and the load null cells 0.20 of a column right of
+it, both on the centre row. For a linear gm gradient of 1 % across the
+active cells, the nodal law (c + N_in) / (15 - c + N_load + k) with k = 1.5,
+summed cell by cell, moves the gain by at most 2.2 mdB along x (2.06 mdB at
+code 0, 1.52 mdB at code 7, 2.16 mdB at code 15) and by nothing along y.
+
+The sign-off run of ``signoff/napdb_array.toml`` gives an area of
+85,951 um2 (433.3 by 198.4 um, cells of 39.0 by 62.6 um) and 5.9 pF of
+wiring capacitance in all. The array bench, code 15 from the source EMF with
+the extracted array, gives 273.1 MHz at ss_hot, the worst corner. A
+sensitivity run on an earlier drawing showed that the output wiring and the
+couplings from ga and gb to the outputs set the bandwidth, so the floorplan
+keeps those nets short and apart. Rf and the matched devices of the two
+halves line up in x. The inverter and footer sit on side A and the tail on
+side B, so the residual ga to gb wiring differs by about 1.6 %.
 
 Design failures
 ---------------
@@ -112,7 +240,7 @@ Remaining vbn kick
   left 14 mV at tt and 26 mV at ff_hot after 20 ns, because the tails'
   charge follows their overdrive. Fix: a 13 by 13 um nfet_01v8 whose channel
   forms on ``vbn`` when ``enb`` falls, which tracks the overdrive and leaves at
-  most 8 mV at every corner after 5 ns.
+  most 8 mV at every corner after 5 ns (first-cut tails).
 
 Common-mode hold by replica
   A replica of the cell's self-biased inverter cannot sink what the array's
@@ -146,32 +274,140 @@ Long two-tone transient
 
 Switch on-resistance
   The transmission gates are 4 um lvt NMOS and 6 um lvt PMOS. Their Ron is
-  2971 ohm at ss_cold and 1560 ohm at ss_hot, above the plan's budgets of
-  1 / (2 gm_u) (850 ohm) and 600 ohm. By hand estimate, larger gates would add
-  about 0.5 pF to each output at code 15 and take the bandwidth at ss_hot from
-  311 MHz to near 220 MHz. The rows that the budget protects are met with margin: the
-  peaking is at most 0.015 dB at codes 0 and 15 and the noise is
-  3.18 nV/rtHz at ss_hot (``signoff run``). The gates stay small, and this is
-  kept as an open design budget, not a failure of a row.
+  3125 ohm at ss_cold and 1587 ohm at ss_hot (cell bench), above the plan's
+  budgets of 1 / (2 gm_u) (550 ohm at ss_cold with the present gm_u) and
+  600 ohm. By hand estimate, larger gates would add about 0.5 pF to each
+  output at code 15 and cost a fifth of the bandwidth. The rows that the
+  budget protects are met with margin: the peaking is at most 0.022 dB at
+  codes 0 and 15 and the noise is 2.80 nV/rtHz at ss_hot (sign-off run). The
+  gates stay small, and this is kept as an open design budget, not a failure
+  of a row.
+
+Release after a short off time
+  With en low for 20 and 45 ns at ss_cold, wake-up took 148 and 207 ns on the
+  first-cut schematic (the rewake bench), against 63 ns after a long off
+  time. Cause: the delay capacitor charged back through the same 150 kohm, so
+  the ties released early and the inputs settled through Rf / N_in. Fix: the
+  reset PMOS on the delay node. At 1 um it took 9 ns to reach 90 % at
+  ss_cold, and at 2 um 5.8 ns, so a 10 ns off time still gives the whole
+  hold. The rewake row now gives 38.8 to 52.8 ns.
+
+Input reaching the output while off
+  The ties joined each input to its output while en was low, so the outputs
+  carried the input at -6.1 dB from the EMF at ss_cold, louder than code 0
+  when on. Opening the input-to-output ties while off gave -19.8 dB, because
+  Rf / (c + N_in) (about 9 kohm per side at code 15) still reaches the
+  output. lvt PMOS shorts at L 0.35 um (4 and 8 um) reached only -29.2 dB at
+  ff_hot, since the nodes sit near vdd while off and only the PMOS conducts.
+  Fix: plain pfet_01v8 shorts at L 0.15 um, 8 um across the inputs and 16 um
+  across the outputs, which give -38.7 dB at worst (sign-off run) and cost
+  1.4 MHz of bandwidth at ss_hot (first-cut schematic).
+
+Step sigma at the first-cut current
+  No width of the pair, the stacks or the tail brought the 300-sample step
+  sigma under 0.05 dB at 60 uA per cell (see Mismatch). Cause: the devices
+  at L 0.35 um are in moderate to strong inversion, so their gm mismatch
+  hardly moves with width. Fix: 100 uA per cell with the widths scaled to
+  keep V_cm.
+
+Start-up with large tails
+  A 100 uA tail at W 70 L 2 um took start-up at ss_cold to 624 ns, because the
+  20 uA reference charges every tail gate of the array. Fix: L 1.5 um, which
+  gives 206 ns for 0.94 % instead of 0.93 % gm sigma (first-cut schematic).
+
+Wider pair
+  A pair of W 12 um gave -44.0 dBc at ss_cold and 271 MHz at ss_hot, against
+  -54.4 dBc at W 6 (first-cut schematic), because IM3 at ss_cold follows the
+  pair's inversion level. The pair was kept narrow.
+
+Bias settling with the larger tails
+  With the 100 uA tails the supply current took 713 to 782 ns after wake to
+  stay within 1 % of its final value at every corner (``bias_ns``, first
+  sign-off run with the extracted array), and at the crossing ff 1.98 V 85 C
+  with high passives it was still moving at the end of the wake record, so
+  the wake bench gave no figure there. Cause: the 13 by 13 um kick device was
+  sized for tails of a quarter the gate area, and the 10 kohm filter into
+  18 pF settled the rest with a time constant near 180 ns. Fix: a 32 by 20 um
+  kick device and a 3.5 kohm filter. ``bias_ns`` is now 41 to 413 ns (sign-off
+  run) and the noise at ss_hot is unchanged at 2.80 nV/rtHz.
+
+First drawing of the array
+  The first layout gave 183.8 MHz at ss_hot against the schematic's
+  331 MHz, with 837 and 902 fF of wiring on outp and outn. Removing
+  capacitor groups from scratch copies of the extracted deck showed that
+  the output wiring and about 25 to 30 fF per cell on ga and gb set it. Fix,
+  over eleven recorded drawings: the two mirrored halves, Rf beside each
+  device row, the outputs nearest the devices, output drops on metal3 and
+  lanes only where a column uses them. The first-cut cell then reached
+  230.9 MHz, and the present cell 273.1 MHz.
+
+DRC of the first drawing
+  Magic found 35,166 errors where contacts of abutting guard rings in
+  different subcells met and where via pads fell short of their enclosure
+  along one axis, and 960 metal3 slivers from an oversized via2 pad. KLayout
+  then found 27 rpm.1a errors where two Rf bands met, which Magic's rules
+  missed. Fix: 0.3 um ring gaps, via pads stretched along one axis, a smaller
+  via2 pad and 0.8 um between the Rf bands.
+
+Shorts between the halves
+  The first mirrored drawing failed LVS with 33 nfet_01v8 against 81, because
+  a side-A column rising to a high track met a side-B column coming down,
+  which shorted f and an to vss. Fix: own supply tracks for each side, the
+  side-only nets in their own half of the channel, and side B's
+  adaptive-bias pair in swapped order. Same-net columns of the two sides
+  then met 0.33 um apart (27 via2 and 189 metal2 errors in KLayout), and
+  were bridged in metal2 with one via.
 
 Crossings
 ---------
 
-Each block's shortest benches (cell, gain, ac, twotone, wake, startup) were
-run once outside CI at the crossings, with ``make BENCH CORNER=... VDD=...
-TEMP=... RES=...``. Every binding row holds at each of them.
+Each corner of ``signoff/napdb.limits.toml`` ties its process to one supply,
+one temperature and the passives of the same corner. The crossings pair the
+other ends: ss at 1.98 V and -40 C with high passives, ss at 1.62 V and
+-40 C with low passives, ff at 1.62 V and 85 C with low passives, and ff at
+1.98 V and 85 C with high passives. The cell, gain, ac, twotone, wake,
+rewake and startup benches were run once at each crossing with the extracted
+array. Each crossing is a corner of a configuration that includes
+``signoff/napdb.toml``, as ``make BENCH CORNER=... RES=...`` writes it, and
+the run was ``signoff sim CONFIG cell gain ac twotone wake rewake startup
+--corner at_ss --at vdd=1.98 --at temp=-40 --samples 0`` (and likewise for
+the others). Every binding row and both of the project's own rows hold at
+each of them.
 
-=================== ======== ======= ====== ======== ========= ========
-Crossing            err (dB) span    bw     im3      wake (ns) start-up
-                             (dB)    (MHz)  (dBc)              (ns)
-=================== ======== ======= ====== ======== ========= ========
-ss 1.98 V -40 C     0.406    20.21   367    -46.4    56.2      249
-ss 1.62 V -40 C,    0.360    19.68   411    -50.2    37.3      196
-res and cap low
-ff 1.62 V 85 C      0.405    19.30   341    -69.1    43.6      174
-ff 1.98 V 85 C,     0.378    19.54   333    -65.4    65.5      228
-res and cap high
-=================== ======== ======= ====== ======== ========= ========
+===================== ======== ====== ====== ====== ====== ====== ========
+Crossing              err (dB) span   bw     im3    wake   rewake start-up
+                               (dB)   (MHz)  (dBc)  (ns)   (ns)   (ns)
+===================== ======== ====== ====== ====== ====== ====== ========
+ss 1.98 V -40 C high  0.399    20.18  312.2  -57.4  48.1   47.8   236.8
+ss 1.62 V -40 C low   0.363    19.65  341.0  -63.6  33.0   30.8   185.4
+ff 1.62 V 85 C low    0.394    19.40  293.1  -67.4  36.4   40.7   165.1
+ff 1.98 V 85 C high   0.369    19.60  289.2  -68.2  57.8   62.2   223.4
+===================== ======== ====== ====== ====== ====== ====== ========
 
-The off current is at most 0.0067 uA and the peaking at most 0.013 dB at
-these crossings. The stretch IM3 row (-50 dBc) is missed at ss 1.98 V -40 C.
+The gain error is largest at ss 1.98 V -40 C (0.399 dB, against 0.388 dB at
+the sign-off corners), and IM3 is worst there too at -57.4 dBc, still inside
+the stretch -50 dBc. Wake and rewake are slowest at ff 1.98 V 85 C with high
+passives, where the supply current also takes 340 ns to settle within 1 %.
+With 2 pF per input leg the bandwidth is 230.1 to 268.4 MHz. The off-state
+isolation is -36.7 dB at worst (ss 1.62 V -40 C, low passives), the off
+current at most 0.0083 uA, and V_cm stays between 0.941 and 1.656 V.
+
+Note that the cell bench's ``cout_ff`` (the imaginary part of a load cell's
+output admittance at 10 MHz, over omega) read -143 fF at ss 1.62 V -40 C
+with low passives. A diode-connected cell sees its gates through switches of
+3.1 kohm there, so its gm lags and adds a term near -gm Ron C_gate. By hand
+estimate that term is about -180 fF for the 62 fF of pair and PMOS gates,
+which accounts for the figure. No row uses it, and it was not simulated
+further.
+
+Mismatch over 300 samples
+-------------------------
+
+The gain bench was run over 300 fixed-seed samples at tt with the extracted
+array, ``signoff sim signoff/napdb.toml gain --corner tt --samples 300``.
+The sigma of the code 7 to 8 step error is 0.0416 dB, under the
+specification's stretch 0.05 dB, against 0.040 dB for the same cells on the
+schematic array and 0.057 dB with the first-cut 60 uA cells. The worst gain
+error of the 300 samples is 0.387 dB (sample 163), the span stays between
+19.83 and 20.05 dB, and the per-code gain sigma is 0.029 to 0.034 dB. The
+20-sample row of the sign-off run gives 0.043 dB.

@@ -3,13 +3,15 @@ napdb design review
 
 The plan was reviewed before design work by working concrete cases through
 it at the worst corners, and the findings below were fixed in the plan. Two
-more cases came from a second reading of the plan and the specification. Each
-row gives the failing case, its severity, the fix and the test or run that
-covers it, with the result of that run on the present schematic. Unless a row
-says otherwise, results come from ``signoff run signoff/napdb.toml`` on the
-schematic with estimated wire loads, at the four corners of
-``signoff/napdb.limits.toml``. The extracted layout does not exist yet, so no
-result below is on an extracted netlist.
+more cases (C1 and C2) came from a second reading of the plan and the
+specification, and R8 to R14 from a review of the first cut. Each row gives
+the failing case, its severity, the fix and the test or run that covers it,
+with the result of that run on the present design. Unless a row says
+otherwise, results come from ``signoff run signoff/napdb.toml`` inside
+``bash .ci/run`` on a clean clone (the README names the commit), at the four
+corners of ``signoff/napdb.limits.toml``. That run simulates the gain array
+from its extracted layout, with the mirror and the power-down block as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +29,10 @@ result below is on an extracted netlist.
      - Blocks bandwidth.
      - gm_u set by bandwidth, at least 0.3 mS per side at ss_hot.
      - Cell bench at ss_hot, then the ac bench at code 15.
-     - gm_u is 470 uS at ss_hot (``signoff sim signoff/napdb.toml cell
-       --corner ss_hot``). Bandwidth at code 15 is 311 MHz at ss_hot, the worst corner. The
-       extracted run waits for the drawn array.
+     - gm_u is 723 uS at ss_hot (``signoff sim signoff/napdb.toml cell
+       --corner ss_hot``). With the array extracted, the bandwidth at code
+       15 is 273.0 MHz at ss_hot, the worst corner, and the array's own
+       configuration gives 273.1 MHz there.
    * - R2
      - The law without the Rf term and the source divider puts the span at
        17.4 to 17.9 dB at ff_hot with N_in 8 and N_load 6.
@@ -38,10 +41,10 @@ result below is on an extracted netlist.
        figures under their own names, Rf as the fine centring knob.
      - Gain bench at every corner, printing EMF and pin spans and the fitted
        N_load + k.
-     - Span from the EMF is 19.36 to 19.97 dB and at the pins 19.73 to
-       20.34 dB. The fitted N_load + k is 6.49, 6.53, 6.55 and 7.19 (tt,
-       ss_cold, ss_hot, ff_hot). N_in 8 with N_load 6 was also simulated and
-       gave 18.03 dB at ff_hot, close to this case.
+     - Span from the EMF is 19.45 to 19.94 dB and at the pins 19.83 to
+       20.32 dB. The fitted N_load + k is 6.52, 6.57, 6.57 and 7.07 (tt,
+       ss_cold, ss_hot, ff_hot). N_in 8 with N_load 6 was also simulated on
+       the first cut and gave 18.03 dB at ff_hot, close to this case.
    * - R3
      - Transmission gates at V_cm are nearly off at ss_cold, so load cells
        turn inductive and peak; input-side Ron adds noise.
@@ -50,10 +53,10 @@ result below is on an extracted netlist.
        switches.
      - Cell bench (``ron_ohm``) at ss_cold and ss_hot, ac bench
        ``peak_db``.
-     - The budget is missed: Ron is 2971 ohm at ss_cold and 1560 ohm at
+     - The budget is missed: Ron is 3125 ohm at ss_cold and 1587 ohm at
        ss_hot. The load admittance does turn inductive at ss_cold (the cell
-       bench's ``cout_ff`` is -49 fF), but the peaking is at most 0.015 dB at
-       codes 0 and 15 at every corner and the noise is 3.18 nV/rtHz at
+       bench's ``cout_ff`` is -146 fF), but the peaking is at most 0.022 dB
+       at codes 0 and 15 at every corner and the noise is 2.80 nV/rtHz at
        ss_hot. The switches stay small to keep the output capacitance down
        (doc/design_notes.rst).
    * - R4
@@ -64,9 +67,10 @@ result below is on an extracted netlist.
      - Hold the four signal nodes while off, at most 2 pF per leg in the pin
        table, 2 pF per leg in the wake and startup benches.
      - Wake bench at every corner, codes 0 and 15, with 2 pF per leg.
-     - Wake-up is 63.2 ns at ss_cold (code 15, the worse code) and at most
-       63.2 ns at every corner. The hold ties the four nodes together rather
-       than to V_cm (case C1), so ``vcm_off_mv`` is 316 to 558 mV.
+     - Wake-up is at most 54.3 ns (ss_hot). The inputs are shorted to
+       each other rather than held at V_cm while off (cases C1 and R11), so
+       they float 324 to 541 mV above V_cm before en rises
+       (``vcm_off_mv``).
    * - R5
      - The cell stack does not fit at ss_cold, and a footer with no twin
        under the reference costs 35 % of the tail current.
@@ -75,10 +79,12 @@ result below is on an extracted netlist.
        footer drop under 20 mV.
      - Cell bench at ss_cold (``tail_margin_mv``, tail current against tt),
        twotone at ss_cold.
-     - The tail margin is 132 mV and the tail carries 56.9 uA against
-       59.5 uA at tt. The footer now sits above the tail, so the tail source
+     - The tail margin is 90 mV and the tail carries 93.9 uA against
+       98.9 uA at tt. The footer now sits above the tail, so the tail source
        is at vss like the mirror diode and no twin is needed
-       (doc/design_notes.rst). IM3 at ss_cold is -49.0 dBc.
+       (doc/design_notes.rst). The footer drops 23 mV at ss_cold and up to
+       64 mV at ff_hot, over the 20 mV budget, where the tail margin is
+       large. IM3 at ss_cold is -62.1 dBc.
    * - R6
      - The code 7 to 8 step sigma is about 4.4 times the unit sigma, so the
        20-sample step sigma exceeds 0.05 dB for most seed sets at 1.2 %.
@@ -88,9 +94,9 @@ result below is on an extracted netlist.
      - A 300-sample gain run at tt outside CI
        (``signoff sim signoff/napdb.toml gain --corner tt --samples 300``),
        then the 20-sample row.
-     - The 300-sample sigma is 0.057 dB, so the stretch row is missed there.
-       The 20-sample row gives 0.044 dB and passes for this seed set. The
-       300-sample figure stands in signoff/pending.
+     - The unit gm sigma is 0.90 % cell to cell after R8. The 20-sample row
+       gives 0.043 dB, and the 300-sample run at tt with the extracted
+       array 0.042 dB.
    * - R7
      - The gain-error split left no room for corners and mismatch; at
        ss_cold the law and other terms reach 0.50 dB.
@@ -98,18 +104,16 @@ result below is on an extracted netlist.
      - Law at most 0.40 dB at the worst corner, other terms 0.05 dB,
        mismatch 0.10 dB, counts chosen by the nodal sweep.
      - Gain bench at every corner and the 20-sample row.
-     - Gain error is 0.35 dB at tt, ss_cold and ss_hot and 0.40 dB at
-       ff_hot. The 20-sample row at tt reaches 0.377 dB, and 300 samples at
-       tt reach 0.405 dB.
+     - Gain error is 0.34 to 0.35 dB at tt, ss_cold and ss_hot and 0.39 dB
+       at ff_hot. The 20-sample row at tt reaches 0.377 dB.
    * - IM3 risk
      - A tail in triode at ss_cold removes the adaptive bias, for -35 to
        -47 dBc by hand estimate.
      - Risk to im3.
      - None needed beyond R5.
      - Twotone at ss_cold.
-     - -49.0 dBc at ss_cold, the worst corner (-66.3 dBc at best). The
-       stretch row (-50 dBc) is missed at ss_cold and stands in
-       signoff/pending.
+     - -62.1 dBc at ss_cold, the worst corner (-70.8 dBc at best), so the
+       stretch row (-50 dBc) is met too. The tail margin there is 90 mV.
    * - C1
      - The common-mode hold replica cannot hold V_cm. With the footers open
        the array's PMOS devices source far more than the replica may sink,
@@ -122,8 +126,9 @@ result below is on an extracted netlist.
        replica and the ties, then the wake bench at every corner.
      - The case holds for this circuit. With the replica the inputs sat
        333 mV above V_cm and code 0 woke in 257 ns, against 295 ns with no
-       hold and 27 ns with the ties. With the ties the wake bench gives at
-       most 63.2 ns and the off current at ff_hot is 0.0067 uA.
+       hold and 27 ns with the ties. The ties now close only during the
+       hold (R11). The wake bench gives at most 54.3 ns (ss_hot) and the off current
+       at ff_hot is 0.0083 uA.
    * - C2
      - Law error at the worst corner plus mismatch can pass 0.5 dB, and
        mismatch runs at tt alone.
@@ -131,6 +136,93 @@ result below is on an extracted netlist.
      - Mismatch at every corner, as a row of the project's own
        (``gain_error_mismatch_corners``, 20 samples at each corner).
      - That row in ``signoff run``.
-     - The case holds in part. The law error is 0.40 dB at ff_hot, above
+     - The case holds in part. The law error is 0.39 dB at ff_hot, above
        the 0.35 dB that the case asks for, and mismatch adds to it there:
-       the worst of 80 samples is 0.422 dB at ff_hot, inside 0.5 dB.
+       the worst of 80 samples is 0.413 dB at ff_hot, inside 0.5 dB.
+   * - R8
+     - The step sigma misses the stretch row, most likely through the tails:
+       0.057 dB over 300 samples at tt, with a tail (W 21, L 1) that
+       mismatches by about 1.5 to 2 % in current.
+     - Stretch step_sigma.
+     - Measure the split, then up to three sizing attempts.
+     - Cell bench over 300 samples at tt with a second Gm cell on the same
+       gates, then ``signoff sim signoff/napdb.toml gain --corner tt
+       --samples 300`` for each attempt.
+     - The case holds only in part. The cell-to-cell gm sigma was 1.19 %,
+       of which the tail gave 0.49 %, the PMOS 0.66 %, the pair 0.76 % and
+       the adaptive-bias stacks 0.49 %, so the tail was not the main part. A
+       tail four times larger left 1.13 %. The first recorded attempt (tail
+       100 uA, PMOS and pair widths scaled with it) gave 0.90 % and a
+       300-sample step sigma of 0.040 dB on the schematic, and is built.
+       On the extracted array the 20-sample row gives 0.043 dB, and
+       ``signoff sim signoff/napdb.toml gain --corner tt --samples 300``
+       gives 0.042 dB, so the stretch row is met and no further attempt
+       was made. IM3 at ss_cold is -62.2 dBc, inside the stretch -50 dBc.
+   * - R9
+     - The generic res_high_po may not extract as itself, and the kit's
+       Magic rules extract a 0.35 um body as res_high_po_0p35.
+     - Blocks lvs on the drawn array, moves Rf.
+     - Draw one Rf, extract it, and use that device and size in every
+       schematic.
+     - ``signoff extract`` of one drawn Rf, then the lvs check of
+       ``signoff run signoff/napdb_array.toml``.
+     - The device name was right and the value shift was not seen. Both
+       forms extract as res_high_po_0p35, whose model in this kit calls the
+       generic one at w 0.35, so the same length gives the same value. A
+       straight segment extracts at its drawn length, and the snake of eight
+       25.41 um segments extracts as one device of l = 200.03 um, because
+       the turns take 3.25 um. The cells now name that device and length
+       (199.95 kohm at tt), and LVS matches.
+   * - R10
+     - A short off time releases the ties early, because the delay charges
+       and discharges through the same 150 kohm.
+     - Blocks wake for duty-cycled use.
+     - A PMOS on the delay node, gated by en_x, resets the delay within
+       6 ns of en falling.
+     - The rewake bench (en low for 20, 45, 70 and 150 ns, codes 0 and 15)
+       and the project's own row ``rewake`` at 250 ns, every corner.
+     - Before the fix, at ss_cold on the schematic, wake took 148, 207, 39
+       and 58 ns after the four off times. With the reset the row gives
+       38.8 to 52.8 ns.
+   * - R11
+     - Powered down, the ties pass the input to the outputs at about -6 dB
+       from the EMF, louder than code 0 when on.
+     - The power-down pin does not mute.
+     - The input-to-output ties close only during the wake hold, and two
+       PMOS devices short inp to inn and outp to outn while en is low.
+     - The wake bench figure ``off_iso_db`` at 50 MHz and the project's own
+       row ``off_isolation`` at -30 dB, every corner.
+     - Before the fix it was -6.1 dB at ss_cold. The row now gives
+       -43.3 to -38.7 dB (ss_cold the worst).
+   * - R12
+     - Bias settles long after the gain does.
+     - Datasheet figure.
+     - Report the time until the supply current stays within 1 % of its
+       settled value.
+     - The wake bench figure ``bias_ns``.
+     - The supply current stays within 1 % of its settled value 41 ns
+       after en rises at tt and 301 to 413 ns at the other corners
+       (ss_cold the longest), against 713 to 782 ns before the
+       bias-settling fix in doc/design_notes.rst.
+   * - R13
+     - The bandwidth bench had no source capacitance, while the pin table
+       allows 2 pF per leg.
+     - Costs bandwidth margin.
+     - ``bw_2pf_mhz`` in the ac bench (code 15, 2 pF per leg), and the pin
+       table states the capacitance at which the row holds.
+     - The ac bench.
+     - With 2 pF per leg the bandwidth is 223.9 MHz at ss_hot and 236.8 to
+       256.2 MHz elsewhere, so the bandwidth row holds with the full 2 pF
+       that the pin table allows.
+   * - R14
+     - A failed analysis inside a deck's loop could be written under the
+       next code, because the decks compute from the current plot.
+     - Measurement integrity.
+     - None needed in the decks. signoff voids a run on any ngspice error.
+     - A copy of benches/gain.sp that raises vsup to 40 V with itl1=1 at
+       code 7, run once with ``signoff sim`` on a scratch configuration at
+       tt.
+     - The hazard is real: the copy's gain.dat held code 6's gain again
+       under code 7. The run was voided all the same. ngspice reported that
+       the operating point failed, signoff printed no figure, and both gain
+       rows read "not measured".

@@ -1,6 +1,6 @@
 # napdb
 
-napdb is a fully differential variable-gain amplifier macro for the IF path of a SKY130 receiver. It sits between the downconversion mixer and the baseband ADC and sets a dB-linear gain from about -10 dB to +10 dB in 16 codes, with more than 300 MHz of bandwidth at full gain on the schematic and a power-down pin that wakes the amplifier in under 70 ns. The gain is a ratio of transconductances of 27 identical unit cells, so process and temperature move it little. Each cell is an inverter-based pair with adaptive biasing, and switches make it either an input transconductor or a diode-connected load, after "A high-linearity, low-noise, small-size programmable gain amplifier based on an inverter-based differential pair with adaptive biasing and a reconfiguration technique" (Sections II and IV).
+napdb is a fully differential variable-gain amplifier macro for the IF path of a SKY130 receiver. It sits between the downconversion mixer and the baseband ADC and sets a dB-linear gain from about -10 dB to +10 dB in 16 codes, with more than 270 MHz of bandwidth at full gain on the extracted gain array and a power-down pin that wakes the amplifier in under 70 ns. The gain is a ratio of transconductances of 27 identical unit cells, so process and temperature move it little. Each cell is an inverter-based pair with adaptive biasing, and switches make it either an input transconductor or a diode-connected load, after "A high-linearity, low-noise, small-size programmable gain amplifier based on an inverter-based differential pair with adaptive biasing and a reconfiguration technique" (Sections II and IV). The 27 cells are drawn as one common-centroid array, and every bench simulates that array from its extracted layout.
 
 ```
                       g0..g3                           en
@@ -19,42 +19,50 @@ napdb is a fully differential variable-gain amplifier macro for the IF path of a
 
 ## Results
 
-Every figure is on the schematic with estimated wire loads, from the `signoff run signoff/napdb.toml` inside `bash .ci/run` on a clean clone of commit d4e58c7, and is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Mismatch rows take 20 fixed-seed samples at each corner they name. No figure is on an extracted layout yet, and none comes from the model.
+Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` on a clean clone of this commit, and is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the gain array from its extracted layout (capacitance only), with the tail mirror and the power-down block as schematics. signoff's table labels each row "met on the schematic", because two of the three blocks have no layout yet. Mismatch rows take 20 fixed-seed samples at each corner they name. No figure comes from the model.
 
 | Row | Specification | Result | Worst corner | Status |
 |---|---|---|---|---|
-| gain_error | at most 0.5 dB | 0.399 dB (0.351 to 0.399) | ff_hot | met |
-| gain_span | at least 18 dB | 19.36 dB (19.36 to 19.97) | ff_hot | met |
-| gain_error_mismatch | at most 0.5 dB, every sample at tt | 0.377 dB | tt, sample 1 | met |
-| bandwidth | at least 200 MHz, extracted | 311 MHz (311 to 385) | ss_hot | met on the schematic; extracted layout not built |
-| im3 | at most -40 dBc | -49.0 dBc (-66.3 to -49.0) | ss_cold | met |
-| noise | at most 6 nV/rtHz, ss_hot | 3.18 nV/rtHz | ss_hot | met |
-| wake | at most 250 ns | 63.2 ns (38.9 to 63.2) | ss_cold | met |
-| off_current | at most 2 uA, ff_hot | 0.0067 uA | ff_hot | met |
-| power | at most 6.5 mW, tt | 2.93 mW | tt | met |
-| function_typical | at least 18 dB, tt | 19.97 dB | tt | met |
-| function_corners | at least 18 dB | 19.36 dB (19.36 to 19.97) | ff_hot | met |
-| stability | at most 1 dB | 0.015 dB (0.011 to 0.015) | ss_hot | met |
-| startup | at most 1000 ns | 245 ns (185 to 245) | ss_cold | met |
+| gain_error | at most 0.5 dB | 0.388 dB (0.342 to 0.388) | ff_hot | met |
+| gain_span | at least 18 dB | 19.45 dB (19.45 to 19.94) | ff_hot | met |
+| gain_error_mismatch | at most 0.5 dB, every sample at tt | 0.377 dB | tt, sample 2 | met |
+| bandwidth | at least 200 MHz, extracted | 273.0 MHz (273.0 to 322.1) | ss_hot | met on the extracted array |
+| im3 | at most -40 dBc | -62.2 dBc (-70.8 to -62.2) | ss_cold | met |
+| noise | at most 6 nV/rtHz, ss_hot | 2.80 nV/rtHz | ss_hot | met |
+| wake | at most 250 ns | 54.3 ns (36.2 to 54.3) | ss_hot | met |
+| off_current | at most 2 uA, ff_hot | 0.0083 uA | ff_hot | met |
+| power | at most 6.5 mW, tt | 4.84 mW | tt | met |
+| function_typical | at least 18 dB, tt | 19.94 dB | tt | met |
+| function_corners | at least 18 dB | 19.44 dB (19.44 to 19.94) | ff_hot | met |
+| stability | at most 1 dB | 0.022 dB (0.017 to 0.022) | ss_hot | met |
+| startup | at most 1000 ns | 219 ns (184 to 219) | ss_cold | met |
 | model_agreement | at most 0.1 dB | not measured | | open: the model is not built |
-| im3_stretch | at most -50 dBc (stretch) | -49.0 dBc | ss_cold | missed (stretch) |
-| step_sigma | at most 0.05 dB (stretch) | 0.044 dB, sigma of 20 samples | tt | met (stretch); 0.057 dB over 300 samples in `signoff sim signoff/napdb.toml gain --corner tt --samples 300` |
-| gain_error_mismatch_corners | at most 0.5 dB, every sample at every corner (own row) | 0.422 dB | ff_hot, sample 6 | met |
+| im3_stretch | at most -50 dBc (stretch) | -62.2 dBc | ss_cold | met (stretch) |
+| step_sigma | at most 0.05 dB (stretch) | 0.043 dB, sigma of 20 samples | tt | met (stretch); 0.042 dB over 300 samples in `signoff sim signoff/napdb.toml gain --corner tt --samples 300` |
+| gain_error_mismatch_corners | at most 0.5 dB, every sample at every corner (own row) | 0.413 dB | ff_hot, sample 2 | met |
+| rewake | at most 250 ns after en low for 20, 45, 70 and 150 ns (own row) | 54.0 ns (40.6 to 54.0) | ss_hot | met |
+| off_isolation | at most -30 dB at 50 MHz while en is low (own row) | -38.7 dB (-43.3 to -38.7) | ss_cold | met |
 
-The gain runs from -9.79 dB at code 0 to +10.18 dB at code 15 at tt, from the source EMF. The last line of this run is SIGNOFF OPEN, because the model row and the parts in signoff/pending are not built yet.
+The gain runs from -9.80 dB at code 0 to +10.14 dB at code 15 at tt, from the source EMF. The last line of this run is SIGNOFF OPEN, because the model row and the parts in signoff/pending are not built yet. doc/design_notes.rst gives the same benches at the four crossings of supply, temperature and passives, and a 300-sample gain run at tt, both with the extracted array.
+
+The drawn array has its own configuration, signoff/napdb_array.toml, whose `signoff run` in the same CI run passes DRC, LVS, extraction, its bandwidth row (273.1 MHz at ss_hot, 273.1 to 322.2 MHz over the corners, at least 200 MHz) and its fault, and ends SIGNOFF PASS. The array covers 85,951 um2 (433.3 by 198.4 um, `napdb_array.area_um2` from that LVS), a figure that is reported and not bound.
+
+![Gain array layout](doc/napdb_array.png)
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | input | Differential input, DC-coupled and self-biased through Rf to the output common mode |
+| inp, inn | input | Differential input, DC-coupled and self-biased through Rf to the output common mode, for at most 2 pF to ground per leg |
 | outp, outn | output | Differential output, in phase with the input, for 250 fF per side |
 | g0 to g3 | input | Gain code c = g0 + 2 g1 + 4 g2 + 8 g3, CMOS levels on vdd, static |
-| en | input | High: active. Low: footers open, the mirror stays biased, and inp, inn, outp and outn are tied together |
-| ibias | input | Reference current sunk into the mirror diode, 20 uA nominal; each unit tail carries three times ibias |
+| en | input | High: active. Low: the footers are open, the mirror stays biased, inp is shorted to inn and outp to outn, and the output carries at most -30 dB of the source EMF |
+| ibias | input | Reference current sunk into the mirror diode, 20 uA nominal; each unit tail carries five times ibias |
 | vdd, vss | supply | 1.62 V to 1.98 V, -40 C to 85 C |
 
-The output common mode V_cm is vdd less the PMOS source-gate voltage, from 0.95 V (ss, 1.62 V, -40 C) to 1.66 V (ff, 1.98 V, 85 C), and the ADC must accept it. While en is low the four signal nodes float together towards vdd (0.3 V to 0.56 V above V_cm), and they are held tied for 35 to 65 ns after en rises.
+The output common mode V_cm is vdd less the PMOS source-gate voltage, from 0.94 V (ss, 1.62 V, -40 C) to 1.66 V (ff, 1.98 V, 85 C), and the ADC must accept it. While en is low the four signal nodes float towards vdd, 0.32 V to 0.54 V above V_cm (`vcm_off_mv` of the wake bench). When en rises, the inputs are tied to the outputs for 34 ns (ff_hot) to 62 ns (ss_cold) to bring them back to V_cm, and the ties open after that. The hold restarts in full after any off time, however short, so the wake-up figure holds for duty-cycled use (the rewake row).
+
+The bandwidth row holds with the full 2 pF per input leg. With 2 pF per leg the bandwidth at code 15 is 223.9 MHz at ss_hot, the worst corner (`bw_2pf_mhz` of the ac bench in the same run). The supply current settles within 1 % of its final value 41 ns after en rises at tt and within 413 ns at ss_cold (`bias_ns` of the wake bench), well after the gain has settled.
 
 ## Driving the input
 
@@ -62,7 +70,13 @@ Drive inp and inn from a source that sets no common mode, such as a passive mixe
 
 ## Using it
 
-You need ngspice 45, the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Until every part of the specification is built it ends SIGNOFF OPEN, and signoff/pending lists what is open.
+You need ngspice 45, Magic 8.3, the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Until every part of the specification is built the run of signoff/napdb.toml ends SIGNOFF OPEN, and signoff/pending lists what is open.
+
+Draw the gain array first. Every bench needs its GDS, and the bench targets build it when it is missing:
+
+```
+make layout
+```
 
 Run every bench on transistors at one corner, with any process of the kit and any supply and temperature in range:
 
@@ -70,12 +84,21 @@ Run every bench on transistors at one corner, with any process of the kit and an
 make sim CORNER=ss VDD=1.62 TEMP=-40
 ```
 
-Run the tests and the whole sign-off, as CI does (`.ci/run` installs the Python packages first):
+Run the tests and the whole sign-off of both configurations, as CI does (`.ci/run` installs the Python packages first):
 
 ```
 make test
 ```
 
-`make gain`, `make ac`, `make noise`, `make wake`, `make function`, `make startup` and `make cell` run one bench at the corner given by CORNER, VDD and TEMP (tt, 1.8 V, 27 C by default). `make twotone CODE=15` runs the two-tone test at one code. RES and CAP choose the passives' corner (high at ss, low at ff and typical otherwise by default). The layout, model and datasheet targets are not built yet and stop with an error.
+`make gain`, `make ac`, `make noise`, `make wake`, `make rewake`, `make function`, `make startup` and `make cell` run one bench at the corner given by CORNER, VDD and TEMP (tt, 1.8 V, 27 C by default). `make twotone CODE=15` runs the two-tone test at one code. RES and CAP choose the passives' corner (high at ss, low at ff and typical otherwise by default).
 
-The circuits are in cells/ (one block a file), the benches in benches/, the measurement code in napdb/ and its tests in tests/. doc/design_notes.rst explains the sizes and keeps the design failures, and doc/design_review.rst holds the review table.
+| Target | What it does |
+|---|---|
+| `make layout` | Runs layout/napdb_array.tcl in Magic and writes build/layout/napdb_array.gds |
+| `make drc` | signoff's DRC of the array |
+| `make lvs` | signoff's LVS of the array against its schematic |
+| `make pex` | signoff's extraction of the array |
+| `make png` | Draws doc/napdb_array.png from the GDS with the klayout module under PYTHON_EXE |
+| `make model`, `make datasheet` | Not built yet, so they stop with an error (listed in signoff/pending) |
+
+The circuits are in cells/ (one block a file), the array layout script in layout/, the benches in benches/, the measurement code in napdb/ and its tests in tests/. doc/design_notes.rst explains the sizes and the array's floorplan and keeps the design failures, and doc/design_review.rst holds the review table. No GDS or extraction output is committed, so the layout is always drawn from its script.
