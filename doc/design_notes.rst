@@ -215,6 +215,14 @@ keeps those nets short and apart. Rf and the matched devices of the two
 halves line up in x. The inverter and footer sit on side A and the tail on
 side B, so the residual ga to gb wiring differs by about 1.6 %.
 
+The unit cell is no longer in the configuration's cell list, but
+``signoff sim --schematic`` still finds it, because the schematic list names
+``cells/napdb_cell.spice`` beside each block's own file. The run
+``signoff sim signoff/napdb.toml ac --corner tt --schematic`` simulated the
+schematic array of 27 napdb_cell instances and gave 427.3 MHz at code 15,
+against 297.6 MHz with the extracted array in the sign-off run. The array's
+wiring therefore costs about 30 % of the bandwidth at tt.
+
 Design failures
 ---------------
 

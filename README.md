@@ -19,7 +19,7 @@ napdb is a fully differential variable-gain amplifier macro for the IF path of a
 
 ## Results
 
-Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` on a clean clone of this commit, and is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the gain array from its extracted layout (capacitance only), with the tail mirror and the power-down block as schematics. signoff's table labels each row "met on the schematic", because two of the three blocks have no layout yet. Mismatch rows take 20 fixed-seed samples at each corner they name. No figure comes from the model.
+Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` on a clean clone of commit b95c836, and is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the gain array from its extracted layout (capacitance only), with the tail mirror and the power-down block as schematics. signoff's table labels each row "met on the schematic", because two of the three blocks have no layout yet. Mismatch rows take 20 fixed-seed samples at each corner they name. No figure comes from the model.
 
 | Row | Specification | Result | Worst corner | Status |
 |---|---|---|---|---|
