@@ -52,7 +52,7 @@ xtop outp tieb outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 * The nodes sit near vdd then, so plain PMOS devices short each pair, and the output short
 * against Rf sets the isolation.
 xoffi inp en_x inn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 3 dB off the pins, small beside the source's 2 pF
-xoffo outp en_x outn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ -40 dB at code 15 at ss_cold and ff_hot, for 1.4 MHz of bandwidth at ss_hot
+xoffo outp en_x outn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ -38.7 dB at worst (ss_cold), for 1.4 MHz of bandwidth at ss_hot
 
 * vbn kick cancel
 * The tails give channel charge back to vbn as they leave triode at wake. This device takes
