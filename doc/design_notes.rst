@@ -223,6 +223,52 @@ schematic array of 27 napdb_cell instances and gave 427.3 MHz at code 15,
 against 297.6 MHz with the extracted array in the sign-off run. The array's
 wiring therefore costs about 30 % of the bandwidth at tt.
 
+Model
+-----
+
+``napdb/model.py`` predicts the array from its unit cell. Each Gm-mode cell is
+a two-port at V_cm with a transconductance gm, a feedback admittance y_f from
+its output to its gate (Rf, the switch and Cgd), a drain admittance y_out and
+a gate admittance y_in, and each load-mode cell is one admittance y_load. The
+half circuit of inp and outn then has two nodes, and Kirchhoff's law at them
+gives the gain from the source EMF at any frequency, with the 100 ohm source
+legs, the 250 fF loads and the drawn array's wiring capacitance read from the
+extracted netlist. At low frequency, with y_f = 1 / Rf, y_out = gds and
+y_load = gm + gds, the output node gives the law of the previous section and
+the input node gives its Miller divider.
+
+The fits come from ``benches/model_cell.sp``, which the model bench runs
+through the sign-off header and netlist at each corner. It holds a Gm-mode
+cell with its gates driven and its outputs held at V_cm, then the reverse, a
+load-mode cell driven at its outputs, DC sweeps of both cells' differential
+current and ``.noise`` of both cells' output current. In the same run the
+bench simulates ``benches/gain.sp`` on the whole circuit with the extracted
+array and prints ``dev_db``, the largest difference of the 16 gains. The run
+``signoff sim signoff/napdb.toml model`` gave the figures below.
+
+=================== ======= ======= ======= =======
+Figure              tt      ss_cold ss_hot  ff_hot
+=================== ======= ======= ======= =======
+dev_db (dB)         0.0064  0.0104  0.0078  0.0108
+gm (uS)             817.9   907.0   727.4   743.2
+gds, no Rf (uS)     40.7    47.9    37.7    51.0
+Rf with switch (k)  200.9   217.0   229.1   183.0
+k_gds               1.34    1.43    1.40    1.85
+model span (dB)     19.95   19.93   19.94   19.45
+model error (dB)    0.347   0.344   0.347   0.387
+model bw (MHz)      358.2   418.1   329.6   354.8
+model noise (nV)    2.21    2.35    2.78    2.45
+model IM3 (dBc)     -45.5   -45.3   -47.4   -48.4
+=================== ======= ======= ======= =======
+
+The model agrees with the transistors within 0.011 dB at every corner,
+inside the specification's 0.1 dB and the plan's 0.05 dB. Its noise at
+ss_hot, 2.78 nV/rtHz, is within 1 % of the noise bench's 2.80 nV/rtHz. Its
+bandwidth is 20 to 30 % above the ac bench's, because the model knows only
+the wiring on the array's four signal nets and none of the wiring inside each
+cell (ga and gb, which the drawn array's sensitivity run showed to matter).
+Its IM3 is 17 to 23 dB worse than the two-tone bench's (see Design failures).
+
 Design failures
 ---------------
 
@@ -365,6 +411,16 @@ Shorts between the halves
   adaptive-bias pair in swapped order. Same-net columns of the two sides
   then met 0.33 um apart (27 via2 and 189 metal2 errors in KLayout), and
   were bridged in metal2 with one via.
+
+Rf counted twice in the model
+  The first hand check of the nodal law took gds_u from the cell bench's
+  ``gds_us``, and the law then lay 0.07 to 0.21 dB below the transistors at
+  tt, growing with code. Cause: the cell bench drives a Gm-mode cell's gates
+  from a source, so its output conductance holds the cell's own Rf (5 uS of
+  45.7 uS), which the law counts again in its x term. Fix: the model takes
+  the cell's two-port apart, so that y_out holds no Rf. The k_gds figures of
+  the section on centring (1.52 at tt) still hold Rf, and the model's 1.34 at
+  tt does not.
 
 Crossings
 ---------
