@@ -76,8 +76,16 @@ lvs: layout
 pex: layout
 	signoff extract $(ARRAY_CONFIG) napdb_array
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# datasheet from a sign-off run and the model's results
+RUN           ?= build/signoff/napdb
+MODEL_RESULTS ?= build/model/results.json
+DATASHEET_OUT ?= doc
+
+datasheet:
+	$(PYTHON) -m napdb.datasheet --run $(RUN) --model $(MODEL_RESULTS) --out $(DATASHEET_OUT) $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

@@ -99,6 +99,7 @@ make test
 | `make lvs` | signoff's LVS of the array against its schematic |
 | `make pex` | signoff's extraction of the array |
 | `make png` | Draws doc/napdb_array.png from the GDS with the klayout module under PYTHON_EXE |
-| `make model`, `make datasheet` | Not built yet, so they stop with an error (listed in signoff/pending) |
+| `make model` | Not built yet, so it stops with an error (listed in signoff/pending) |
+| `make datasheet` | Writes doc/datasheet.md and its plots in doc/datasheet/ from the sign-off run in build/signoff/napdb (or `RUN=folder`) and build/model/results.json, and fails if either is missing |
 
 The circuits are in cells/ (one block a file), the array layout script in layout/, the benches in benches/, the measurement code in napdb/ and its tests in tests/. doc/design_notes.rst explains the sizes and the array's floorplan and keeps the design failures, and doc/design_review.rst holds the review table. No GDS or extraction output is committed, so the layout is always drawn from its script.
