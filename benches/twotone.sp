@@ -1,8 +1,9 @@
 napdb two-tone intermodulation at 19 and 21 MHz
 .include cells/napdb.spice
 
-* code under test, set from the command line with --at code=N
+* code under test and tone level at the pins, set with --at code=N and --at tone_mv=L
 .param code=15
+.param tone_mv=15
 
 * supply and reference
 vsup vdd 0 {vdd}
@@ -34,6 +35,9 @@ ren ens en 1k
 
 xdut inp inn outp outn g0 g1 g2 g3 en ibias vdd vss napdb
 
+* The control section can't read a .param, so this spare source carries the tone level.
+vtone tone 0 {tone_mv / 1000}
+
 * next stage
 coutp outp 0 250f
 coutn outn 0 250f
@@ -44,12 +48,13 @@ coutn outn 0 250f
 set wr_singlescale
 set wr_vecnames
 
-* scale each tone so that the pins see 15 mV
+* scale each tone so that the pins see tone_mv
 save inp inn
 ac lin 3 19meg 21meg
 let divider = mag(v(inp, inn))
-let low_emf = 15m / divider[0]
-let high_emf = 15m / divider[2]
+let tone_v = @vtone[dc]
+let low_emf = tone_v / divider[0]
+let high_emf = tone_v / divider[2]
 alter vlow dc = $&low_emf
 alter vhigh dc = $&high_emf
 

@@ -175,8 +175,8 @@ def ac_figures(tables, loaded=None):
     return figures
 
 
-def twotone_figures(table):
-    """IM3 over the last microsecond, and the mean tone at the pins in mV."""
+def twotone_figures(table, pin_v=TWOTONE_PIN_V):
+    """IM3 over the last microsecond, and the mean tone at the pins in mV, each tone pin_v at the pins."""
     time = table["time"]
     stop = time[-1]
     start = stop - TWOTONE_RECORD_S
@@ -184,11 +184,11 @@ def twotone_figures(table):
     frequencies, pins = measure.coherent_spectrum(time, table["pin"], start, stop, TWOTONE_HIGHEST_HZ)
     tones = [measure.bin_amplitude(frequencies, pins, frequency) for frequency in TWOTONE_HZ]
     for frequency, tone in zip(TWOTONE_HZ, tones):
-        if abs(tone / TWOTONE_PIN_V - 1) > TWOTONE_PIN_TOLERANCE:
+        if abs(tone / pin_v - 1) > TWOTONE_PIN_TOLERANCE:
             raise MeasureError(f"the tone at {frequency / 1e6:g} MHz is {tone * 1e3:.3f} mV at the pins, "
-                               f"not {TWOTONE_PIN_V * 1e3:g} mV")
+                               f"not {pin_v * 1e3:g} mV")
     for frequency in TWOTONE_HZ:
-        if measure.bin_amplitude(frequencies, output, frequency) < LEAST_GAIN * TWOTONE_PIN_V:
+        if measure.bin_amplitude(frequencies, output, frequency) < LEAST_GAIN * pin_v:
             raise MeasureError(f"the output carries no tone at {frequency / 1e6:g} MHz")
     return {"im3_dbc": measure.im3_dbc(frequencies, output, *TWOTONE_HZ), "vin_mv": float(np.mean(tones)) * 1e3}
 
@@ -355,7 +355,21 @@ def startup_figures(tables):
 
 # Command
 
-def figures(bench, folder, n_in=None):
+def tone_level_v(given_mv=None):
+    """The two-tone level per tone in volts: given, or the deck's tone_mv as signoff passed it, or 15 mV."""
+    text = given_mv if given_mv is not None else os.environ.get("SIGNOFF_TONE_MV")
+    if text is None:
+        return TWOTONE_PIN_V
+    try:
+        level = float(text) / 1e3
+    except ValueError:
+        raise MeasureError(f"tone level {text!r} is not a number of mV") from None
+    if not (math.isfinite(level) and level > 0):
+        raise MeasureError(f"tone level {text!r} mV is not positive")
+    return level
+
+
+def figures(bench, folder, n_in=None, tone_mv=None):
     folder = Path(folder)
     if bench == "gain":
         return gain_figures(read_table(folder / "gain.dat", ["frequency", "code", "gain_emf", "gain_pin"], len(CODES)), n_in)
@@ -365,7 +379,7 @@ def figures(bench, folder, n_in=None):
     if bench == "twotone":
         table = read_table(folder / "twotone.dat", ["time", "out", "pin"], 100)
         _check_time(folder / "twotone.dat", table["time"])
-        return twotone_figures(table)
+        return twotone_figures(table, tone_level_v(tone_mv))
     if bench == "noise":
         noise = read_table(folder / "noise.dat", ["frequency", "onoise_spectrum", "inoise_spectrum"])
         return noise_figures(noise, read_table(folder / "noise_gain.dat", ["frequency", "gain"]))
@@ -389,6 +403,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["gain", "ac", "twotone", "noise", "wake", "rewake", "function", "startup"])
     parser.add_argument("--folder", help="the run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--n-in", type=float, help="input-side null cells, to fit N_load + k (gain only)")
+    parser.add_argument("--tone-mv", help="tone level per tone at the pins in mV (twotone only; default $SIGNOFF_TONE_MV, else 15)")
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
     try:
@@ -396,7 +411,9 @@ def main(argv=None):
             raise MeasureError("give --folder or set SIGNOFF_DIR")
         if args.n_in is not None and args.bench != "gain":
             raise MeasureError("--n-in serves the gain bench alone")
-        found = figures(args.bench, folder, args.n_in)
+        if args.tone_mv is not None and args.bench != "twotone":
+            raise MeasureError("--tone-mv serves the twotone bench alone")
+        found = figures(args.bench, folder, args.n_in, args.tone_mv)
         for name, value in found.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} came out as {value}")

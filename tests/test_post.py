@@ -192,6 +192,26 @@ def test_twotone_refuses_the_wrong_drive():
         post.twotone_figures(_twotone(pin_volts=12e-3))
 
 
+def test_twotone_checks_the_level_that_signoff_passes(tmp_path, capsys, monkeypatch):
+    _write(tmp_path / "twotone.dat", _twotone(pin_volts=5e-3))
+    monkeypatch.setenv("SIGNOFF_TONE_MV", "5.0")
+    code, out, err = _run(capsys, "twotone", "--folder", str(tmp_path))
+    assert code == 0, err
+    assert _figures(out)["vin_mv"] == pytest.approx(5.0, abs=1e-3)
+
+    # the default level of 15 mV no longer fits these tones
+    monkeypatch.delenv("SIGNOFF_TONE_MV")
+    code, out, err = _run(capsys, "twotone", "--folder", str(tmp_path))
+    assert code != 0 and out == "" and "not 15 mV" in err
+
+
+@pytest.mark.parametrize("level", ["-5", "none"])
+def test_twotone_refuses_a_bad_level(tmp_path, capsys, level):
+    _write(tmp_path / "twotone.dat", _twotone())
+    code, out, err = _run(capsys, "twotone", "--folder", str(tmp_path), "--tone-mv", level)
+    assert code != 0 and out == ""
+
+
 # Noise bench
 
 def test_noise_is_output_noise_over_gain():
