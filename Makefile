@@ -76,7 +76,11 @@ lvs: layout
 pex: layout
 	signoff extract $(ARRAY_CONFIG) napdb_array
 
-model datasheet:
+# long model studies at every corner, into build/model and doc/model
+model: layout
+	$(PYTHON) -m napdb.studies
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -39,10 +39,10 @@ node's impedance from the same equations with vs = 0, and the input-referred
 noise is that over |A_s|.
 
 IM3: the Gm cell's current against its differential gate voltage and the
-load cell's current against its differential output voltage are fitted by
-polynomials to DC sweeps, whose second and third derivatives of the
-transconductance are gm'' and gm'''. With the tones given at the pins, the
-output is the root of
+load cell's current against its differential output voltage are taken from
+DC sweeps through splines (polynomial fits to the same sweeps give gm'' and
+gm''' for the record). With the tones given at the pins, the output is the
+root of
 
     n_g I_gm(vi) + n_g g_22 vo + n_l I_load(vo) = 0
 
@@ -60,6 +60,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from napdb import measure, post
 from napdb.measure import MeasureError
@@ -385,23 +386,32 @@ def noise_density(cell, wiring, code=15, frequency=NOISE_HZ, **options):
 
 # IM3
 
-def _solve_output(n_g, n_l, i_gm, g_22, p_load, v_in, v_guess):
+def _solve_output(n_g, n_l, i_gm, g_22, load, v_guess):
     """Output voltage at each instant, by Newton's method on the output node's current."""
-    load = np.poly1d(p_load)
-    slope = load.deriv()
     v_out = np.array(v_guess, dtype=float)
     target = -n_g * i_gm
     for _ in range(60):
-        residual = n_l * load(v_out) + n_g * g_22 * v_out - target
-        step = residual / (n_l * slope(v_out) + n_g * g_22)
+        residual = n_l * (load(v_out) - load(0.0)) + n_g * g_22 * v_out - target
+        step = residual / (n_l * load(v_out, 1) + n_g * g_22)
         v_out = v_out - step
         if np.max(np.abs(step)) < 1e-12:
             return v_out
-    raise FitError("the output node's current did not converge; the DC fits may not be monotonic")
+    raise FitError("the output node's current did not converge; the DC sweeps may not be monotonic")
+
+
+def dc_curve(cell, which):
+    """The swept DC current against the drive, as a cubic spline through every simulated point."""
+    volts, amps = cell.dc_gm if which == "gm" else cell.dc_load
+    return CubicSpline(volts, amps)
 
 
 def im3_dbc(cell, code=15, tone_v=TONE_V, record_s=1e-6, samples=2000):
-    """IM3 of the two tones (each tone_v peak differential at the pins), worse product against its tone."""
+    """IM3 of the two tones (each tone_v peak differential at the pins), worse product against its tone.
+
+    The swept curves are used as simulated, through a spline. A single
+    polynomial over the whole sweep misses the slope at V_cm by 1 to 3 %,
+    which is enough to spoil the cancellation that sets IM3.
+    """
     roles_now = roles(code)
     n_g = int(roles_now.sum())
     n_l = N_CELLS - n_g
@@ -411,13 +421,11 @@ def im3_dbc(cell, code=15, tone_v=TONE_V, record_s=1e-6, samples=2000):
         raise FitError(f"tones of {tone_v * 1e3:g} mV lie beyond the Gm cell's DC sweep")
     time = np.linspace(0.0, record_s, samples + 1)
     v_in = tone_v * (np.sin(2 * math.pi * TWOTONE_HZ[0] * time) + np.sin(2 * math.pi * TWOTONE_HZ[1] * time))
-    p_gm = cell.poly("gm")
-    i_gm = np.polyval(p_gm, v_in) - np.polyval(p_gm, 0.0)
-    p_load = cell.poly("load")
-    p_load[-1] -= np.polyval(p_load, 0.0)
+    gm_curve = dc_curve(cell, "gm")
+    i_gm = gm_curve(v_in) - gm_curve(0.0)
     g_22 = float((cell.at("y_out", cell.freq[0]) + cell.at("y_f", cell.freq[0])).real)
     linear = law_gain(code, cell.x, cell.k_gds)
-    v_out = _solve_output(n_g, n_l, i_gm, g_22, p_load, v_in, -linear * v_in)
+    v_out = _solve_output(n_g, n_l, i_gm, g_22, dc_curve(cell, "load"), -linear * v_in)
     if np.max(np.abs(v_out)) > min(volts_load[-1], -volts_load[0]):
         raise FitError(f"the output swing at {tone_v * 1e3:g} mV per tone lies beyond the load cell's DC sweep")
     frequencies, amplitudes = measure.coherent_spectrum(time, v_out, 0.0, record_s, 4 * TWOTONE_HZ[1])

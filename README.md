@@ -90,7 +90,7 @@ Run the tests and the whole sign-off of both configurations, as CI does (`.ci/ru
 make test
 ```
 
-`make gain`, `make ac`, `make noise`, `make wake`, `make rewake`, `make function`, `make startup` and `make cell` run one bench at the corner given by CORNER, VDD and TEMP (tt, 1.8 V, 27 C by default). `make twotone CODE=15` runs the two-tone test at one code. RES and CAP choose the passives' corner (high at ss, low at ff and typical otherwise by default).
+`make gain`, `make ac`, `make noise`, `make wake`, `make rewake`, `make function`, `make startup` and `make cell` run one bench at the corner given by CORNER, VDD and TEMP (tt, 1.8 V, 27 C by default). `make twotone CODE=15` runs the two-tone test at one code. Its tones are 15 mV per tone at the pins, and `signoff sim signoff/napdb.toml twotone --at tone_mv=5` sets another level. RES and CAP choose the passives' corner (high at ss, low at ff and typical otherwise by default).
 
 | Target | What it does |
 |---|---|
@@ -99,6 +99,7 @@ make test
 | `make lvs` | signoff's LVS of the array against its schematic |
 | `make pex` | signoff's extraction of the array |
 | `make png` | Draws doc/napdb_array.png from the GDS with the klayout module under PYTHON_EXE |
-| `make model`, `make datasheet` | Not built yet, so they stop with an error (listed in signoff/pending) |
+| `make model` | Runs the model's long studies at the four corners (napdb/studies.py) into build/model/results.json, and writes doc/model/studies.md with its plots. It keeps a finished simulation of the same command unless you run `python3 -m napdb.studies --fresh`, and it exits non-zero when any step or figure failed |
+| `make datasheet` | Not built yet, so it stops with an error (listed in signoff/pending) |
 
 The circuits are in cells/ (one block a file), the array layout script in layout/, the benches in benches/, the measurement code in napdb/ and its tests in tests/. doc/design_notes.rst explains the sizes and the array's floorplan and keeps the design failures, and doc/design_review.rst holds the review table. No GDS or extraction output is committed, so the layout is always drawn from its script.
