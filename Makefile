@@ -76,8 +76,9 @@ lvs: layout
 pex: layout
 	signoff extract $(ARRAY_CONFIG) napdb_array
 
-model:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# long model studies at every corner, into build/model and doc/model
+model: layout
+	$(PYTHON) -m napdb.studies $(if $(REUSE),--reuse)
 
 # datasheet from a sign-off run and the model's results
 RUN           ?= build/signoff/napdb
