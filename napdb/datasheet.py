@@ -263,8 +263,13 @@ def read_model(path, synthetic=False):
         for code in ("0", "15"):
             _numbers(_need(_need(im3, "codes", f"{where} im3"), code, f"{where} im3 codes"),
                      f"{where} im3 code {code}", count)
-            for key in ("iip3_dbv", "level_40dbc_mv", "level_50dbc_mv"):
-                _number(_need(_need(im3, key, f"{where} im3"), code, f"{where} im3 {key}"), f"{where} im3 {key} {code}")
+            _number(_need(_need(im3, "iip3_dbv", f"{where} im3"), code, f"{where} im3 iip3_dbv"), f"{where} im3 iip3_dbv {code}")
+
+            # a level that IM3 never reaches within the sweep is given as null
+            for key in ("level_40dbc_mv", "level_50dbc_mv"):
+                level = _need(_need(im3, key, f"{where} im3"), code, f"{where} im3 {key}")
+                if level is not None:
+                    _number(level, f"{where} im3 {key} {code}")
         points = _need(record, "im3_transistor", where)
         if not isinstance(points, list):
             raise DatasheetError(f"{where} im3_transistor is not a list")
@@ -877,6 +882,13 @@ def write_document(run, results, specs, corners, out, synthetic_from=None):
         add("")
     else:
         add(f"`{MODEL_COMMAND}` recorded no failures.\n")
+    misses = results.get("misses", [])
+    if not isinstance(misses, list) or not all(isinstance(line, str) for line in misses):
+        raise DatasheetError("the model's misses are not a list of sentences")
+    if misses:
+        add(f"`{MODEL_COMMAND}` ran every step, and the model misses the transistors here:\n")
+        text.extend(f"- {line}" for line in misses)
+        add("")
 
     add("## Typical curves\n")
     add("Every curve is drawn by `make datasheet`, and each caption names the run behind it.\n")
@@ -939,7 +951,7 @@ def write_document(run, results, specs, corners, out, synthetic_from=None):
             if list(source["r_ohm"]) != list(sweep):
                 raise DatasheetError(f"the source sweep at {corner} is not at the resistances of tt")
             cells.append(f"{source['err_db'][index]:.2f} / {source['span_db'][index]:.2f}")
-        source_lines.append(f"| {resistance:g} | " + " | ".join(cells) + " |")
+        source_lines.append(f"| {resistance:.0f} | " + " | ".join(cells) + " |")
     add(_table(["Source per leg (ohm)"] + [f"{corner} error / span (dB)" for corner in CORNERS], source_lines) + "\n")
     if any(value is None for value in largest.values()):
         failing = ", ".join(corner for corner, value in largest.items() if value is None)

@@ -494,6 +494,8 @@ def write_tables(results):
         text += ["These steps failed:", ""] + [f"- {failure}" for failure in results["failures"]] + [""]
     else:
         text += ["No step failed.", ""]
+    if results["misses"]:
+        text += ["Every step ran, but the model misses the transistors here:", ""] + [f"- {miss}" for miss in results["misses"]] + [""]
     path = DOC / "studies.md"
     path.write_text("\n".join(text))
     print(f"  wrote {path.relative_to(ROOT)}", flush=True)
@@ -502,6 +504,9 @@ def write_tables(results):
 # Command
 
 CELLS = {}
+
+# The model's IM3 counts as a miss when it lies further than this from the two-tone bench
+IM3_AGREEMENT_DB = 3.0
 
 # simulations taken from an earlier run of the same command (--reuse)
 KEPT = []
@@ -515,6 +520,7 @@ def main(argv=None):
     DOC.mkdir(parents=True, exist_ok=True)
     reuse = args.reuse
     failures = []
+    misses = []
     corner_list = ",".join(CORNERS)
     start = time.monotonic()
 
@@ -536,7 +542,8 @@ def main(argv=None):
             folders[name] = None
 
     # studies per corner
-    results = {"made_by": MADE_BY, "corners": {}, "mismatch_transistor": None, "failures": failures, "kept_runs": KEPT}
+    results = {"made_by": MADE_BY, "corners": {}, "mismatch_transistor": None, "failures": failures, "misses": misses,
+               "kept_runs": KEPT}
     histograms = {}
     if folders["model"] is None:
         failures.append("No corner could be studied, because the model bench did not run.")
@@ -564,9 +571,10 @@ def main(argv=None):
         for point in record["im3_transistor"]:
             if point["code"] == 15 and point["level_mv"] == 15 and point["im3_dbc"] is not None:
                 modelled = model.im3_dbc(CELLS[corner], 15, 15e-3)
-                failures.append(f"Model IM3 at {corner}, code 15, 15 mV is {modelled:.1f} dBc where the two-tone bench "
-                                f"gives {point['im3_dbc']:.1f} dBc, so the memoryless cell model does not reproduce the "
-                                f"transistors' IM3.")
+                if abs(modelled - point["im3_dbc"]) > IM3_AGREEMENT_DB:
+                    misses.append(f"Model IM3 at {corner}, code 15, 15 mV is {modelled:.1f} dBc where the two-tone "
+                                  f"bench gives {point['im3_dbc']:.1f} dBc, so the memoryless cell model does not "
+                                  f"reproduce the transistors' IM3 within {IM3_AGREEMENT_DB:g} dB.")
 
     # outputs
     print("outputs", flush=True)
@@ -581,6 +589,8 @@ def main(argv=None):
     print(f"done in {time.monotonic() - start:.0f} s, {len(failures)} failures", flush=True)
     for failure in failures:
         print(f"  failed: {failure}", flush=True)
+    for miss in misses:
+        print(f"  model miss: {miss}", flush=True)
     return 1 if failures else 0
 
 

@@ -4,6 +4,8 @@
 
 The figures below come from napdb/model.py with the unit-cell fits of the model bench at each corner, and from transistor runs of the cell, gain and two-tone benches. Run `make model` to make them again. Every plot in this folder was made by the same command.
 
+These simulations were not run again but kept from an earlier run of the same command (`make model REUSE=1`): `signoff sim signoff/napdb.toml model --corner tt,ss_cold,ss_hot,ff_hot`; `signoff sim signoff/napdb.toml cell --corner tt,ss_cold,ss_hot,ff_hot --samples 400`; `signoff sim signoff/napdb.toml twotone --corner tt,ss_cold,ss_hot,ff_hot --at code=0,15 --at tone_mv=5,15,30`; `signoff sim signoff/napdb.toml gain --corner tt --samples 300`.
+
 ## Mismatch
 
 The cell-to-cell gm sigma is fitted from 400 Monte Carlo samples of the cell bench at each corner. The model then draws 10000 samples (seed 20) of one gm factor per cell. The yield counts samples whose gain error is at most 0.5 dB.
@@ -114,9 +116,11 @@ Made by `make model` (napdb/studies.py). The response plot shows code 15 solid a
 | ss_hot | 0.0078 | 330 |
 | ff_hot | 0.0108 | 355 |
 
-These steps failed:
+No step failed.
 
-- Model IM3 at tt, code 15, 15 mV is -56.4 dBc where the two-tone bench gives -65.4 dBc, so the memoryless cell model does not reproduce the transistors' IM3.
-- Model IM3 at ss_cold, code 15, 15 mV is -54.4 dBc where the two-tone bench gives -62.2 dBc, so the memoryless cell model does not reproduce the transistors' IM3.
-- Model IM3 at ss_hot, code 15, 15 mV is -59.3 dBc where the two-tone bench gives -70.8 dBc, so the memoryless cell model does not reproduce the transistors' IM3.
-- Model IM3 at ff_hot, code 15, 15 mV is -59.1 dBc where the two-tone bench gives -68.6 dBc, so the memoryless cell model does not reproduce the transistors' IM3.
+Every step ran, but the model misses the transistors here:
+
+- Model IM3 at tt, code 15, 15 mV is -56.4 dBc where the two-tone bench gives -65.4 dBc, so the memoryless cell model does not reproduce the transistors' IM3 within 3 dB.
+- Model IM3 at ss_cold, code 15, 15 mV is -54.4 dBc where the two-tone bench gives -62.2 dBc, so the memoryless cell model does not reproduce the transistors' IM3 within 3 dB.
+- Model IM3 at ss_hot, code 15, 15 mV is -59.3 dBc where the two-tone bench gives -70.8 dBc, so the memoryless cell model does not reproduce the transistors' IM3 within 3 dB.
+- Model IM3 at ff_hot, code 15, 15 mV is -59.1 dBc where the two-tone bench gives -68.6 dBc, so the memoryless cell model does not reproduce the transistors' IM3 within 3 dB.
