@@ -267,7 +267,19 @@ ss_hot, 2.78 nV/rtHz, is within 1 % of the noise bench's 2.80 nV/rtHz. Its
 bandwidth is 20 to 30 % above the ac bench's, because the model knows only
 the wiring on the array's four signal nets and none of the wiring inside each
 cell (ga and gb, which the drawn array's sensitivity run showed to matter).
-Its IM3 is 17 to 23 dB worse than the two-tone bench's (see Design failures).
+Its IM3 at code 15 and 15 mV per tone is 8 to 12 dB worse than the two-tone
+bench's (see Design failures).
+
+``make model`` runs the long studies from these fits, and doc/model/studies.md
+gives their tables. The cell-to-cell gm sigma, fitted from 400 samples of the
+cell bench at each corner, is 0.93 % at tt, 1.22 % at ss_cold, 0.85 % at
+ss_hot and 0.77 % at ff_hot. With 10,000 model samples the step sigma is
+0.043 dB at tt, against 0.042 dB from the 300 transistor samples, and
+0.057 dB at ss_cold, where the stretch row's 0.05 dB would be missed if it
+were judged there. Every model sample keeps its gain error within 0.5 dB
+(0.422 dB at worst, ff_hot). The source-resistance sweep keeps the gain error
+and span rows up to about 390 ohm per leg at every corner, ff_hot binding
+first.
 
 Design failures
 ---------------
@@ -421,6 +433,20 @@ Rf counted twice in the model
   the cell's two-port apart, so that y_out holds no Rf. The k_gds figures of
   the section on centring (1.52 at tt) still hold Rf, and the model's 1.34 at
   tt does not.
+
+The model's IM3
+  The model's IM3 at code 15 and 15 mV per tone was about 20 dB worse than
+  the two-tone bench at every corner with odd polynomial fits of the cells' DC
+  currents (-45.5 against -65.4 dBc at tt). Cause, in part: one polynomial
+  over the whole DC sweep missed each cell's slope at V_cm by 1 to 3 %, which
+  the small IM3 of the array is sensitive to. Fix: the model reads the swept
+  curves through splines, which leaves 8 to 12 dB at 15 mV and about 2 dB at
+  30 mV (``make model``). A 2-D fit of the Gm cell's current against its gate
+  and output voltages and a load cell whose output common mode floats did not
+  change the result. A DC sweep of the whole extracted array at code 15 gives
+  an incremental gain of 3.22 at zero, where AC analysis gives 3.375 down to
+  1 kHz, and that difference is not explained. The remaining gap is kept as a
+  miss of ``make model``, and IM3 figures come from the two-tone bench.
 
 Crossings
 ---------

@@ -4,11 +4,12 @@ napdb design review
 The plan was reviewed before design work by working concrete cases through
 it at the worst corners, and the findings below were fixed in the plan. Two
 more cases (C1 and C2) came from a second reading of the plan and the
-specification, and R8 to R14 from a review of the first cut. Each row gives
+specification, R8 to R14 from a review of the first cut, and D1 and D2 are
+the two findings of that review that were left to the datasheet. Each row gives
 the failing case, its severity, the fix and the test or run that covers it,
 with the result of that run on the present design. Unless a row says
-otherwise, results come from ``signoff run signoff/napdb.toml`` inside
-``bash .ci/run`` on a clean clone (the README names the commit), at the four
+otherwise, results come from ``signoff run signoff/napdb.toml`` on the
+commit that the README names, at the four
 corners of ``signoff/napdb.limits.toml``. That run simulates the gain array
 from its extracted layout, with the mirror and the power-down block as
 schematics.
@@ -105,7 +106,11 @@ schematics.
        mismatch 0.10 dB, counts chosen by the nodal sweep.
      - Gain bench at every corner and the 20-sample row.
      - Gain error is 0.34 to 0.35 dB at tt, ss_cold and ss_hot and 0.39 dB
-       at ff_hot. The 20-sample row at tt reaches 0.377 dB.
+       at ff_hot. The 20-sample row at tt reaches 0.377 dB. The model bench
+       (``signoff sim signoff/napdb.toml model``) gives a law error of 0.344
+       to 0.387 dB from the unit cell's fits, within 0.011 dB of the
+       transistors, and ``make model`` keeps every one of 10,000 mismatch
+       samples at every corner within 0.422 dB.
    * - IM3 risk
      - A tail in triode at ss_cold removes the adaptive bias, for -35 to
        -47 dBc by hand estimate.
@@ -226,3 +231,28 @@ schematics.
        under code 7. The run was voided all the same. ngspice reported that
        the operating point failed, signoff printed no figure, and both gain
        rows read "not measured".
+   * - D1
+     - The output common mode is vdd less the PMOS source-gate voltage (0.95
+       to 1.66 V over the corners), which an NMOS passive mixer cannot drive
+       DC-coupled and which the ADC must accept.
+     - Integration, left to the datasheet.
+     - The datasheet's application notes give V_cm at each corner and what
+       it asks of the ADC and of the source.
+     - ``make datasheet`` from the sign-off run (V_cm as the settled input
+       common mode of the wake bench).
+     - V_cm is 0.941 V (ss_cold) to 1.656 V (ff_hot), and the notes ask for
+       a floating source and an ADC that accepts that range or is
+       AC-coupled.
+   * - D2
+     - The input resistance falls tenfold from code 0 to code 15, so by the
+       nodal law a source of 300 ohm per leg takes the gain error at ff_hot
+       to 0.50 dB and 600 ohm to 0.59 dB.
+     - Integration, left to the datasheet.
+     - The model sweeps the source from 50 to 1000 ohm per leg at every
+       corner, and the datasheet states the resistance at which the gain
+       rows hold.
+     - ``make model`` (source-resistance study), then ``make datasheet``.
+     - The case holds, a little more mildly. At ff_hot the gain error is
+       0.494 dB at 368 ohm and 0.542 dB at 514 ohm per leg, and the gain
+       rows hold up to about 390 ohm per leg at every corner. At 1000 ohm
+       the error is 0.58 to 0.66 dB and the span 16.6 to 17.4 dB.

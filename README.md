@@ -19,7 +19,7 @@ napdb is a fully differential variable-gain amplifier macro for the IF path of a
 
 ## Results
 
-Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` on a clean clone of commit b95c836, and is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the gain array from its extracted layout (capacitance only), with the tail mirror and the power-down block as schematics. signoff's table labels each row "met on the schematic", because two of the three blocks have no layout yet. Mismatch rows take 20 fixed-seed samples at each corner they name. No figure comes from the model.
+Every figure below comes from `signoff run signoff/napdb.toml` on commit 9754253, whose last line is SIGNOFF PASS, and is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the gain array from its extracted layout (capacitance only), with the tail mirror and the power-down block as schematics. signoff's table labels each row "met on the schematic", because two of the three blocks have no layout yet. Mismatch rows take 20 fixed-seed samples at each corner they name. Only model_agreement involves the model, which it compares with the transistors.
 
 | Row | Specification | Result | Worst corner | Status |
 |---|---|---|---|---|
@@ -36,18 +36,26 @@ Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/
 | function_corners | at least 18 dB | 19.44 dB (19.44 to 19.94) | ff_hot | met |
 | stability | at most 1 dB | 0.022 dB (0.017 to 0.022) | ss_hot | met |
 | startup | at most 1000 ns | 219 ns (184 to 219) | ss_cold | met |
-| model_agreement | at most 0.1 dB | not measured | | open: the model is not built |
+| model_agreement | at most 0.1 dB | 0.011 dB (0.006 to 0.011) | ff_hot | met |
 | im3_stretch | at most -50 dBc (stretch) | -62.2 dBc | ss_cold | met (stretch) |
 | step_sigma | at most 0.05 dB (stretch) | 0.043 dB, sigma of 20 samples | tt | met (stretch); 0.042 dB over 300 samples in `signoff sim signoff/napdb.toml gain --corner tt --samples 300` |
 | gain_error_mismatch_corners | at most 0.5 dB, every sample at every corner (own row) | 0.413 dB | ff_hot, sample 2 | met |
 | rewake | at most 250 ns after en low for 20, 45, 70 and 150 ns (own row) | 54.0 ns (40.6 to 54.0) | ss_hot | met |
 | off_isolation | at most -30 dB at 50 MHz while en is low (own row) | -38.7 dB (-43.3 to -38.7) | ss_cold | met |
 
-The gain runs from -9.80 dB at code 0 to +10.14 dB at code 15 at tt, from the source EMF. The last line of this run is SIGNOFF OPEN, because the model row and the parts in signoff/pending are not built yet. doc/design_notes.rst gives the same benches at the four crossings of supply, temperature and passives, and a 300-sample gain run at tt, both with the extracted array.
+The gain runs from -9.80 dB at code 0 to +10.14 dB at code 15 at tt, from the source EMF. signoff/pending is empty. doc/design_notes.rst gives the same benches at the four crossings of supply, temperature and passives, and a 300-sample gain run at tt, both with the extracted array.
 
-The drawn array has its own configuration, signoff/napdb_array.toml, whose `signoff run` in the same CI run passes DRC, LVS, extraction, its bandwidth row (273.1 MHz at ss_hot, 273.1 to 322.2 MHz over the corners, at least 200 MHz) and its fault, and ends SIGNOFF PASS. The array covers 85,951 um2 (433.3 by 198.4 um, `napdb_array.area_um2` from that LVS), a figure that is reported and not bound.
+The drawn array has its own configuration, signoff/napdb_array.toml, whose `signoff run` inside `bash .ci/run` on a clean clone of commit b95c836 passes DRC, LVS, extraction, its bandwidth row (273.1 MHz at ss_hot, 273.1 to 322.2 MHz over the corners, at least 200 MHz) and its fault, and ends SIGNOFF PASS. The array covers 85,951 um2 (433.3 by 198.4 um, `napdb_array.area_um2` from that LVS), a figure that is reported and not bound.
 
 ![Gain array layout](doc/napdb_array.png)
+
+## Model and datasheet
+
+napdb/model.py predicts the gain of every code from the unit cell alone. Each Gm-mode cell is a two-port (gm, its Rf and Cgd feedback, its drain and gate admittances) and each load-mode cell an admittance, fitted at each corner by benches/model_cell.sp, and the array's wiring capacitance is read from the extracted netlist. The model bench (`signoff sim signoff/napdb.toml model`) simulates the fits and the whole circuit's gain at the 16 codes in the same run and prints the largest difference, 0.006 dB at tt and 0.011 dB at worst (ff_hot). Its noise at ss_hot is 2.78 nV/rtHz against the noise bench's 2.80 nV/rtHz.
+
+`make model` runs the long studies from the model at the four corners: IM3 against tone level and code with transistor two-tone points beside it, 10,000 mismatch samples against the 300-sample transistor run at tt, and the gain law against source resistance. doc/model/studies.md holds its tables and plots. The model's IM3 at code 15 and 15 mV per tone is 8 to 12 dB worse than the two-tone bench's, so the datasheet quotes IM3 from the transistors and gives the model's curves beside them (doc/design_notes.rst).
+
+doc/datasheet.md is the datasheet for integrators, with the electrical characteristics over the corners, the curves and the application notes. `make datasheet` regenerates it from a sign-off run and the model's results.
 
 ## Pins
 
@@ -70,7 +78,7 @@ Drive inp and inn from a source that sets no common mode, such as a passive mixe
 
 ## Using it
 
-You need ngspice 45, Magic 8.3, the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Until every part of the specification is built the run of signoff/napdb.toml ends SIGNOFF OPEN, and signoff/pending lists what is open.
+You need ngspice 45, Magic 8.3, the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. A row that is not met stands in signoff/pending, which CI prints. It is empty at present.
 
 Draw the gain array first. Every bench needs its GDS, and the bench targets build it when it is missing:
 
