@@ -144,10 +144,10 @@ def last_param(deck, name):
     return float(values[-1])
 
 
-def samples_of(folder, bench, corner):
+def samples_of(folder, bench, corner, expected):
     found = sorted((folder / "spec" / bench).glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if not found:
-        raise StudyError(f"the {bench} run at {corner} left no sample folders")
+    if len(found) != expected:
+        raise StudyError(f"the {bench} run at {corner} left {len(found)} sample folders, not {expected}")
     return found
 
 
@@ -155,7 +155,7 @@ def samples_of(folder, bench, corner):
 
 def cell_mismatch(folder, corner, failures):
     deltas, gms = [], []
-    for sample in samples_of(folder, "cell", corner):
+    for sample in samples_of(folder, "cell", corner, CELL_SAMPLES):
         figures = figures_in(sample / "run.log")
         if "gm_delta_us" not in figures or "gm_us" not in figures:
             failures.append(f"Cell sample {sample.name} printed no gm_delta_us or gm_us, so it is left out of the sigma.")
@@ -283,7 +283,7 @@ def corner_study(corner, model_folder, cell_folder, twotone_folder, failures, hi
 
 def gain_mismatch(folder, failures):
     steps, errors = [], []
-    for sample in samples_of(folder, "gain", "tt"):
+    for sample in samples_of(folder, "gain", "tt", GAIN_SAMPLES):
         try:
             table = post.read_table(sample / "gain.dat", ["frequency", "code", "gain_emf", "gain_pin"], len(post.CODES))
             figures = post.gain_figures(table)
