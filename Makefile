@@ -78,7 +78,7 @@ pex: layout
 
 # long model studies at every corner, into build/model and doc/model
 model: layout
-	$(PYTHON) -m napdb.studies $(if $(REUSE),--reuse)
+	$(PYTHON) -m napdb.studies $(if $(REUSE),--reuse) $(if $(JOBS),--jobs $(JOBS))
 
 # datasheet from a sign-off run and the model's results
 RUN           ?= build/signoff/napdb

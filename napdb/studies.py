@@ -100,7 +100,7 @@ def cell_sigma(gm_delta_us, gm_us):
 
 # Simulations
 
-def simulate(name, arguments, reuse, rows_may_miss=False):
+def simulate(name, arguments, reuse, jobs=JOBS, rows_may_miss=False):
     """Run signoff sim into runs/name; a finished run of the same command is kept when reuse is set."""
     command = ["signoff", "sim", CONFIG, *arguments]
     folder = RUNS / name
@@ -113,7 +113,7 @@ def simulate(name, arguments, reuse, rows_may_miss=False):
     print(f"  {name}: {' '.join(command)}", flush=True)
     start = time.monotonic()
     with open(RUNS / f"{name}.log", "w") as log:
-        done = subprocess.run(command + ["-j", str(JOBS), "--out", str(folder)], cwd=ROOT, stdout=log,
+        done = subprocess.run(command + ["-j", str(jobs), "--out", str(folder)], cwd=ROOT, stdout=log,
                               stderr=subprocess.STDOUT, text=True)
     print(f"  {name}: {time.monotonic() - start:.0f} s, exit {done.returncode}", flush=True)
 
@@ -524,11 +524,15 @@ KEPT = []
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m napdb.studies", description="The model's long studies at every corner.")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"simulations at once (default {JOBS})")
     parser.add_argument("--reuse", action="store_true", help="keep a finished simulation of the same command in build/model/runs")
     args = parser.parse_args(argv)
     RUNS.mkdir(parents=True, exist_ok=True)
     DOC.mkdir(parents=True, exist_ok=True)
     reuse = args.reuse
+    jobs = args.jobs
+    if jobs < 1:
+        parser.error("--jobs must be at least 1")
     failures = []
     misses = []
     corner_list = ",".join(CORNERS)
@@ -546,7 +550,7 @@ def main(argv=None):
     }
     for name, arguments in steps.items():
         try:
-            folders[name] = simulate(name, arguments, reuse, rows_may_miss=name == "twotone")
+            folders[name] = simulate(name, arguments, reuse, jobs, rows_may_miss=name == "twotone")
         except (StudyError, OSError) as error:
             failures.append(f"{error}.")
             folders[name] = None

@@ -107,7 +107,7 @@ make test
 | `make lvs` | signoff's LVS of the array against its schematic |
 | `make pex` | signoff's extraction of the array |
 | `make png` | Draws doc/napdb_array.png from the GDS with the klayout module under PYTHON_EXE |
-| `make model` | Runs the model's long studies at the four corners (napdb/studies.py) into build/model/results.json, and writes doc/model/studies.md with its plots. It simulates afresh, unless you give `REUSE=1`, which keeps a finished simulation of the same command in build/model/runs. It exits non-zero when a step failed, and lists where the model misses the transistors (its IM3, by more than 3 dB) without failing |
+| `make model` | Runs the model's long studies at the four corners (napdb/studies.py) into build/model/results.json, and writes doc/model/studies.md with its plots. It simulates afresh with three simulations at once (`JOBS=N` for more), unless you give `REUSE=1`, which keeps a finished simulation of the same command in build/model/runs. It exits non-zero when a step failed, and lists where the model misses the transistors (its IM3, by more than 3 dB) without failing |
 | `make datasheet` | Writes doc/datasheet.md and its plots in doc/datasheet/ from the sign-off run in build/signoff/napdb (or `RUN=folder`) and build/model/results.json, and fails if either is missing |
 
 The circuits are in cells/ (one block a file), the array layout script in layout/, the benches in benches/, the measurement code in napdb/ and its tests in tests/. doc/design_notes.rst explains the sizes and the array's floorplan and keeps the design failures, and doc/design_review.rst holds the review table. No GDS or extraction output is committed, so the layout is always drawn from its script.
