@@ -4,8 +4,6 @@
 
 The figures below come from napdb/model.py with the unit-cell fits of the model bench at each corner, and from transistor runs of the cell, gain and two-tone benches. Run `make model` to make them again. Every plot in this folder was made by the same command.
 
-These simulations were not run again but kept from an earlier run of the same command (`make model REUSE=1`): `signoff sim signoff/napdb.toml model --corner tt,ss_cold,ss_hot,ff_hot`; `signoff sim signoff/napdb.toml cell --corner tt,ss_cold,ss_hot,ff_hot --samples 400`; `signoff sim signoff/napdb.toml twotone --corner tt,ss_cold,ss_hot,ff_hot --at code=0,15 --at tone_mv=5,15,30`; `signoff sim signoff/napdb.toml gain --corner tt --samples 300`.
-
 ## Mismatch
 
 The cell-to-cell gm sigma is fitted from 400 Monte Carlo samples of the cell bench at each corner. The model then draws 10000 samples (seed 20) of one gm factor per cell. The yield counts samples whose gain error is at most 0.5 dB.
