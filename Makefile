@@ -20,7 +20,7 @@ CAP ?= $(RES)
 SIM_CONFIG := build/sim/$(CORNER)_$(RES)_$(CAP).toml
 SIM = signoff sim $(SIM_CONFIG) $(1) --corner at_$(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
 
-.PHONY: all sim test pytest signoff $(BENCHES) layout png drc lvs pex model swing datasheet clean
+.PHONY: all sim test pytest signoff $(BENCHES) layout png drc lvs pex model swing datasheet clean rtl
 
 all: test
 
@@ -114,3 +114,14 @@ clean:
 
 ir: layout
 	$(PYTHON) -m napdb.ir
+
+# AGC logic for the loop benches, through d_cosim
+IVERILOG  ?= iverilog
+RTL       := rtl/napdb_agc.sv
+COSIM_VVP := build/rtl/napdb_agc_cosim.vvp
+
+rtl: $(COSIM_VVP)
+
+$(COSIM_VVP): benches/napdb_agc_cosim.sv $(RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s napdb_agc_cosim -o $@ $^
