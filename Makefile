@@ -48,7 +48,7 @@ twotone: $(SIM_CONFIG) layout
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout
+signoff: layout rtl
 	@set -e; for config in $(LAYOUT_CONFIGS) $(CONFIG); do signoff run $$config; done
 
 test: pytest signoff
