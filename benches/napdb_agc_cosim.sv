@@ -8,10 +8,19 @@ module napdb_agc_cosim (
   output logic [6:0] out
 );
 
+  logic clk;
+  logic en;
+
+  // An adc_bridge passes an input between its thresholds as x, and Icarus
+  // takes 0 to x and x to 1 as two rising edges. The clock and the
+  // asynchronous enable are therefore high only when known to be high.
+  assign clk = in[0] === 1'b1;
+  assign en  = in[2] === 1'b1;
+
   napdb_agc agc (
-    .clk     (in[0]),
+    .clk     (clk),
     .rst_n   (in[1]),
-    .en      (in[2]),
+    .en      (en),
     .agc_en  (in[3]),
     .hi      (in[4]),
     .lo      (in[5]),
