@@ -31,7 +31,7 @@ module agc_detector #(
     lo = 1'b0;
   end
 
-  // set the signal
+  // set a sine
   task automatic sine(input real peak_mv);
     amplitude_mv = peak_mv;
     envelope_ns  = 0.0;
@@ -43,14 +43,14 @@ module agc_detector #(
     envelope_ns  = period_ns;
   endtask
 
-  // output envelope now
+  // compute the output envelope
   function automatic real envelope_mv();
     real shape;
     shape = envelope_ns > 0.0 ? $abs($cos(PI * $realtime / envelope_ns)) : 1.0;
     return amplitude_mv * 10.0 ** (STEP_DB * code / 20.0) * shape;
   endfunction
 
-  // hold capacitor, clamped while off
+  // charge the hold capacitor, clamped while off
   always @(posedge en) wake_start = $realtime;
 
   always #1 begin

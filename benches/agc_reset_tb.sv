@@ -26,7 +26,7 @@ module agc_reset_tb;
 
   napdb_agc dut (.*);
 
-  // A bit drawn as 0, 1 or x.
+  // draw a bit as 0, 1 or x
   function automatic logic draw(input bit allow_unknown);
     int pick;
     pick = $unsigned($random(seed)) % (allow_unknown ? 3 : 2);
@@ -66,7 +66,7 @@ module agc_reset_tb;
   initial begin
     $display("agc_reset_tb: %0d resets from unknown and random states", TRIALS);
 
-    // Every input unknown, the clock too.
+    // start with every input unknown, the clock too
     clk     = 1'bx;
     rst_n   = 1'bx;
     en      = 1'bx;

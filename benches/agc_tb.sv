@@ -10,7 +10,7 @@ module agc_tb;
   localparam real  LO_MV      = 63.0;
   localparam real  STEP_DB    = 1.28;
 
-  // clocks 0, 3 and 7 of an update
+  // pick clocks 0, 3 and 7 of an update
   localparam logic [11:0] FIRST_MIDDLE_LAST = {4'd7, 4'd3, 4'd0};
 
   logic       clk     = 1'b0;
@@ -72,7 +72,7 @@ module agc_tb;
     code_changes++;
   end
 
-  // checks
+  // count and report checks
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
@@ -98,7 +98,7 @@ module agc_tb;
     repeat (count) next_edge();
   endtask
 
-  // one update from the bench, bit i on clock i
+  // drive one update, bit i on clock i
   task automatic update(input logic [7:0] hi_pattern, input logic [7:0] lo_pattern);
     for (int i = 0; i < UPDATE; i++) begin
       hi_bench = hi_pattern[i];
@@ -173,7 +173,7 @@ module agc_tb;
     use_detector = 1'b0;
   endtask
 
-  // cases
+  // run the cases
   task automatic case_reset();
     $display("case: reset");
     #5;

@@ -18,7 +18,7 @@ esac
 out="${SIGNOFF_DIR:-build/icarus/$bench}"
 mkdir -p "$out"
 
-# compile
+# compile the bench
 echo "$bench: compiling ${sources[*]}"
 if ! iverilog -g2012 -Wall -s "${bench}_tb" -o "$out/$bench.vvp" "${sources[@]}" 2>"$out/compile.log"; then
   cat "$out/compile.log" >&2
@@ -27,7 +27,7 @@ if ! iverilog -g2012 -Wall -s "${bench}_tb" -o "$out/$bench.vvp" "${sources[@]}"
 fi
 cat "$out/compile.log" >&2
 
-# simulate
+# run it
 echo "$bench: running $out/$bench.vvp"
 vvp -n "$out/$bench.vvp" >"$out/$bench.log" 2>&1
 status=$?

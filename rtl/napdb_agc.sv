@@ -37,7 +37,7 @@ module napdb_agc (
   logic at_bottom;
   logic at_top;
 
-  // enable synchroniser
+  // synchronise the enable
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en_meta <= 1'b0;
@@ -48,7 +48,7 @@ module napdb_agc (
     end
   end
 
-  // decisions of the update that ends on this clock
+  // decide the update that ends on this clock
   always_comb begin
     running    = agc_en && en_on;
     update_end = running && clock_count == LAST_CLOCK;
@@ -59,7 +59,7 @@ module napdb_agc (
     at_top     = code == CODE_MAX;
   end
 
-  // clock count and detector history within an update
+  // count the clocks and keep the detector's history
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       clock_count   <= '0;
@@ -76,14 +76,14 @@ module napdb_agc (
     end
   end
 
-  // updates ignored after en rises
+  // skip two updates after en rises
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                    wake_count <= '0;
     else if (!en_on)          wake_count <= '0;
     else if (update_end && !awake) wake_count <= wake_count + 2'd1;
   end
 
-  // gain code
+  // step or load the gain code
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code <= '0;
@@ -95,7 +95,7 @@ module napdb_agc (
     end
   end
 
-  // settled, over and under
+  // flag settled, over and under
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       quiet_count <= '0;

@@ -96,9 +96,36 @@ The bandwidth row holds with the full 2 pF per input leg. With 2 pF per leg the 
 
 Drive inp and inn from a source that sets no common mode, such as a passive mixer or a balun, with at most 2 pF to ground on each leg. The inputs bias themselves through Rf at V_cm. A source that forces a common mode pulls current through Rf, and coupling capacitors of the size that the IF needs make wake-up slow. The input resistance is about 2 kohm per side at code 15, so the gain is quoted from the source EMF of a 200 ohm differential source.
 
+## AGC logic
+
+rtl/napdb_agc.sv is the gain control logic that steps the macro's gain code from the hi and lo decisions of a detector on its outputs. It is synthesisable SystemVerilog on a 20 MHz clock. The detector macro (napdb_rssi) and the closed loop on transistors are not built yet.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 20 MHz clock |
+| rst_n | input | Asynchronous reset, active low, to code 0 (the least gain) with every count and flag cleared |
+| en | input | The macro's enable, synchronised inside by two flops |
+| agc_en | input | High: the loop runs. Low: the code follows code_in on every clock |
+| hi, lo | input | The detector's decisions, synchronous to clk |
+| code_in[3:0] | input | Code taken while agc_en is low |
+| code[3:0] | output | Gain code for g0 to g3, registered, so all four bits change on one clock edge |
+| settled | output | The code is inside the window |
+| over | output | Input too large: hi holds at code 0 |
+| under | output | Input too small: lo holds at code 15 |
+
+While the loop runs, hi and lo are read on every clock, and an update is 8 clocks. At the end of an update the code steps down by one if hi was seen on any clock, or else up by one if lo was seen on all 8, saturating at 0 and 15. An update with hi on one clock and lo on all 8 counts as a hi update only. settled rises after 4 consecutive updates with neither and falls at the next hi or lo update. over is set at the end of a hi update at code 0 and cleared at the end of any other update, and under likewise for lo updates at code 15, so settled stays low at the ends of the range.
+
+While en is low the code is frozen, and the update count, settled, over and under are cleared. The first two updates of the loop after en rises make no step and set no flag, so that the detector's wake-up is ignored. en high at reset release counts as en rising, and if agc_en is low when en rises, the two updates are the first two after agc_en rises. agc_en low clears the update count and the flags, and the code follows code_in even while en is low. When agc_en rises, the loop starts from the code it holds.
+
+The comparators decide on a clock edge and the logic reads each decision at the next one, so the first clock of an update still reads the code before the last step. Coming from above, the loop therefore steps once more than the window needs, which the window of 3.5 dB or more absorbs. In the testbench a sine that gives 87 mV at code 10 settles from code 15 at code 9, at 75 mV.
+
+benches/agc_tb.sv checks every rule above against a behavioural model of the detector (benches/agc_detector.sv: the output envelope at 1.28 dB a step, 20 ns attack, 100 ns bleed, a window of 100 mV and 63 mV), with a sine and a two-tone envelope from both ends of the range and inputs beyond both ends. benches/agc_reset_tb.sv resets the logic from unknown and random inputs and counts unknown output bits. Both are command benches of signoff/napdb.toml, run by benches/icarus.sh in Icarus, with the rows agc_failures and agc_reset_unknown at tt. On commit 7ca37e1, `signoff sim signoff/napdb.toml agc --corner tt` gave failures = 0 in 141 checks and `signoff sim signoff/napdb.toml agc_reset --corner tt` gave unknown = 0 in 2817 samples. The fault tests/faults/agc_hi_last_clock.patch steps down only on hi at the last clock of an update, and the testbench fails 18 of its checks on a patched copy.
+
+`make rtl` compiles the logic with its d_cosim wrapper, benches/napdb_agc_cosim.sv, into build/rtl/napdb_agc_cosim.vvp for the loop benches. The wrapper packs the ports into `in[9:0]` (clk, rst_n, en, agc_en, hi, lo, then code_in[3:0] from bit 6) and `out[6:0]` (code[3:0], settled, over, under). d_cosim lists a vector's bits from the highest, so an instance's inputs run from code_in[3] to clk and its outputs from under to code[0].
+
 ## Using it
 
-You need ngspice 45, Magic 8.3, the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. A row that is not met stands in signoff/pending, which CI prints. It is empty at present.
+You need ngspice 45, Magic 8.3, Icarus Verilog (iverilog and vvp), the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. A row that is not met stands in signoff/pending, which CI prints. It is empty at present.
 
 Draw the layout first. Every bench needs the macro's GDS, and the bench targets build the layout when it is missing:
 
@@ -133,6 +160,7 @@ make test
 | `make png` | Draws doc/napdb_array.png and doc/napdb.png from the GDS with the klayout module under PYTHON_EXE |
 | `make model` | Runs the model's long studies at the four corners (napdb/studies.py) into build/model/results.json, and writes doc/model/studies.md with its plots. It simulates afresh with three simulations at once (`JOBS=N` for more), unless you give `REUSE=1`, which keeps a finished simulation of the same command in build/model/runs. It exits non-zero when a step failed, and lists where the model misses the transistors (its IM3, by more than 3 dB) without failing |
 | `make swing` | Sweeps the two-tone and a single tone on transistors, with the whole macro extracted, at codes 0 and 15 at the four corners, and IM3 against tone frequency from 1 to 100 MHz at tt and ss_cold (napdb/swing.py), into build/swing/results.json. It gives the output level per tone at -40 and -50 dBc IM3, the output 1 dB compression point and the lowest IF at which -50 dBc holds. Three simulations run at once unless `JOBS=N` is given, and `REUSE=1` keeps finished simulations |
+| `make rtl` | Compiles the AGC logic with its d_cosim wrapper into build/rtl/napdb_agc_cosim.vvp |
 | `make datasheet` | Writes doc/datasheet.md and its plots in doc/datasheet/ from the sign-off run in build/signoff/napdb (or `RUN=folder`), build/model/results.json, build/swing/results.json and the macro's LEF (for the size and pin table), and fails if any of them is missing |
 
 The circuits are in cells/ (one block a file), the layout scripts in layout/, the benches in benches/, the measurement code in napdb/ and its tests in tests/. doc/design_notes.rst explains the sizes, the array's floorplan and the macro's wiring and keeps the design failures, and doc/design_review.rst holds the review table. No GDS or extraction output is committed, so the layout is always drawn from its scripts.
