@@ -6,7 +6,8 @@ VDD      ?= 1.8
 TEMP     ?= 27
 CODE     ?= 15
 PYTHON   ?= python3
-BENCHES  := cell gain ac twotone noise wake rewake function startup
+LOOPS    := loop loop_sine loop_wake
+BENCHES  := cell gain ac twotone noise wake rewake function startup $(LOOPS)
 
 # The kit's passives follow the process unless RES and CAP are given.
 RES_tt := typical
@@ -36,7 +37,7 @@ FORCE:
 # every bench side by side, one simulation a core
 SIM_JOBS ?= $(shell nproc)
 
-sim: $(SIM_CONFIG) layout
+sim: $(SIM_CONFIG) layout rtl
 	$(call SIM,$(BENCHES)) -j $(SIM_JOBS)
 
 cell gain ac noise wake rewake function startup: $(SIM_CONFIG) layout
@@ -44,6 +45,10 @@ cell gain ac noise wake rewake function startup: $(SIM_CONFIG) layout
 
 twotone: $(SIM_CONFIG) layout
 	$(call SIM,twotone) --at code=$(CODE)
+
+# closed gain loop, with the logic built for d_cosim
+$(LOOPS): $(SIM_CONFIG) layout rtl
+	$(call SIM,$@)
 
 pytest:
 	$(PYTHON) -m pytest -v tests
