@@ -882,3 +882,209 @@ the array alone extracted it was 0.0416 dB, on the schematic array
 of the 300 samples is 0.379 dB (sample 239), the span stays between 19.83
 and 20.04 dB, and the per-code gain sigma is 0.027 to 0.035 dB. The
 20-sample row of the sign-off run gives 0.039 dB.
+
+RSSI detector
+-------------
+
+napdb_rssi (``cells/napdb_rssi.spice``) is a macro of its own that abuts the
+amplifier's outputs and tells the gain logic whether the output lies above or
+below a window. A differential preamplifier on ``outp`` and ``outn`` drives
+two source followers into one hold capacitor, so the hold node follows the
+larger of the two preamplifier outputs and falls at a fixed rate between
+peaks. Two replica follower pairs, each with its own bleed and capacitor, sit
+on taps that carry the preamplifier's common mode plus a threshold. Two
+clocked comparators with PMOS inputs compare the hold node (the ``rssi`` pin)
+with the two replicas, never with the signal nodes, and set-reset latches
+hold each decision for a whole clock period.
+
+====== ========= ==========================================================
+Pin    Direction Description
+====== ========= ==========================================================
+outp   input     the amplifier's outputs, at its V_cm (0.94 to 1.66 V)
+outn   input
+clk    input     20 MHz CMOS clock on vdd levels; both comparators decide
+                 on its rising edge
+en     input     high: active; low: clock stopped inside, every bias off,
+                 hold and replica nodes tied to vss, hi and lo low
+ibias  input     10 uA sunk into the pin
+hi     output    high while the hold node is above the upper threshold
+lo     output    high while the hold node is below the lower threshold
+rssi   output    the hold node, for a high-impedance ADC input
+vdd    supply    1.62 to 1.98 V
+vss    supply
+====== ========= ==========================================================
+
+Circuit and sizes
+~~~~~~~~~~~~~~~~~
+
+The reference diode (nfet_01v8, 4 by 1 um) takes ``ibias``, and a pass device
+gives its gate to every NMOS mirror while en is high. Each side of the
+preamplifier has a tail of three such units (30 uA), a pair device of
+nfet_01v8 30 by 0.67 um and a res_high_po load of about 24 kohm (1.41 by
+105 um) under a PMOS header. The regular-threshold pair matches better than
+the lvt device and keeps more drain headroom at high V_cm. Each output falls
+0.68 V below the header at rest (1.07 V at tt), because at the upper
+threshold the output swings about 0.37 V a side and the pair's drain must
+stay above its gate less a threshold. The small resistor that joins the two
+sources leaves the pair's whole gm for gain. A scratch AC deck of the block
+at tt gave a differential gain of 7.6 at 1 MHz and a -3 dB frequency of
+158 MHz.
+
+The followers are nfet_01v8_lvt 4 by 1 um, so the hold node sits at 0.55 V at
+tt and stays above its sinks' Vdsat at ss_cold. The hold node has 2 pF
+(cap_mim_m3_1, 31 by 31 um) and 1 uA of bleed, two long sinks (1 by 20 um)
+mirrored from a 0.5 uA diode, so it falls at 0.5 V/us. Each replica is half
+of this, two followers of 2 by 1 um with one sink and 1 pF, at the same
+current density. The hold node carries both comparators and each replica
+one, so every comparator kicks its two inputs by the same voltage.
+
+Each threshold tap is the midpoint of two 222 kohm res_high_po (0.35 by
+222 um) from ``ap`` and ``an``, fed by PMOS units of 0.5 uA (pfet_01v8 4 by
+16 um) from a mirror of ten. The midpoint is exactly the preamplifier's
+common mode, so the tap is that level plus the units' current times 111
+kohm, about 52 mV a unit, and its replica follower sees the detector's own
+rest level plus the threshold. The upper tap takes five units and the lower
+three, so the ratio of currents sets the window. The followers pass about
+0.85 of the tap voltage, which gives 222 mV and 131 mV above the hold node's
+rest at tt (operating point of the scratch deck).
+
+The comparators are StrongARM latches with pfet_01v8 inputs of 8 by 1 um
+that decide while the clock is high and reset while it is low. The side
+whose input is lower wins. A NOR set-reset latch holds each decision over the
+reset phase, and a NOR with the inverted enable drives each pin, so hi and lo
+are low while en is low. The comparator output crossed half the supply 2.3 ns after the
+clock edge for a 50 mV input, below the lower threshold, in a scratch
+transient at tt. The clock
+passes a NAND with en, whose en device sits at the bottom of the stack, so
+a running clock draws nothing while en is low.
+
+While en is low, the header opens, ``ap`` and ``an`` are pulled to vss so
+that the followers are off, every mirror gate is turned off, and the hold
+node and both replicas are tied to vss. At wake-up the followers charge all
+three nodes from vss, with the same capacitance to bleed ratio, so the
+comparisons hold while they rise.
+
+Offset by hand
+~~~~~~~~~~~~~~
+
+The figures below come from the kit's vth0 slopes (3.4 mV um for nfet_01v8,
+5.5 mV um for the lvt device, 5.9 mV um for pfet_01v8), taken as the sigma of
+one device, and are referred to the input through the detector's slope of
+about 2.5 mV at the hold node for each mV of peak differential input.
+
+========================================= ====================
+Part                                      Input sigma (mV)
+========================================= ====================
+preamplifier pair, 20 um2 each            1.1
+followers against their replicas          1.5
+one comparator                            1.2
+threshold current, 5 units                0.5
+chain                                     2.3
+========================================= ====================
+
+Three sigma of the chain is 6.8 mV, 0.9 dB of the 63 mV threshold against
+the budget of 0.5 dB. A larger pair would load the outputs beyond 150 fF,
+so the followers and the comparators are where the next cut should gain.
+The mismatch run itself has not been made.
+
+Figures
+~~~~~~~
+
+The bench ``benches/rssi.sp`` drives the block from a floating source around
+1.309 V (V_cm at tt, ``signoff sim signoff/napdb.toml cell --corner tt``)
+through 250 ohm and 250 fF per output, with the clock and enable through 1
+kohm with 200 ps edges. Each threshold is a bisection of eight transients
+between 45 and 180 mV of EMF, quoted at the pins. The upper threshold is the
+lowest amplitude at which hi fires on any of the decisions from 110 ns on (8
+clocks for the sine, 10 for the two-tone), and the lower one is the highest
+at which lo is high on every one of them. ``benches/rssi_bw.sp`` gives the
+amplifier's bandwidth at code 15 with and without the detector. It is a deck
+of its own, because the extracted macro would slow every transient of the
+detector's bench about tenfold. The figures are from ``signoff sim
+signoff/napdb.toml rssi rssi_bw --corner tt -j 2`` on the commit that
+added these notes. The two took 67 s of CPU together, about 50 s of it the
+detector's bench.
+
+================================== ======== ============== ========
+Figure                             tt       Limit          Row
+================================== ======== ============== ========
+upper threshold, sine (mV)         98.4
+lower threshold, sine (mV)         62.8
+upper threshold, two-tone (mV)     105.6
+lower threshold, two-tone (mV)     67.7
+window (dB)                        3.90     3.5 to 5       met
+centre (mV)                        78.6     63.6 to 100.7  met
+ripple at 10 MHz (dB)              0.90     at most 0.5    missed
+settling of a 1.28 dB step (ns)    270      at most 300    met
+input capacitance per output (fF)  145.8    at most 150    met
+power (mW)                         0.125    at most 0.5    met
+supply current, en low (uA)        0.0033   at most 0.2    met
+bandwidth at code 15 (MHz)         277.8
+bandwidth with the detector (MHz)  268.6
+================================== ======== ============== ========
+
+Note that a two-tone reaches each threshold at a peak about 0.6 dB higher
+than a sine, because its envelope stays near the peak only briefly. The
+detector costs the amplifier 3.3 % of its bandwidth.
+
+A look at the other corners with the deck's V_cm set to the corner's own
+(``signoff sim signoff/napdb.toml rssi --corner ss_cold --at vcm=0.941``, and
+ff_hot with 1.656) showed that the first cut holds at typical only. At
+ss_cold the upper threshold rose to 155 mV and the window to 9.5 dB, with a
+ripple of 0.53 dB and an input capacitance of 150.9 fF. At ff_hot the window
+was 4.56 dB around 98.1 mV, the ripple 1.36 dB and the supply current with en
+low 0.108 uA. The settling stayed between 269 and 272 ns.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Large followers
+  Followers of 8 by 2 um, sized for their matching, loaded the preamplifier
+  outputs with their gates. The gain at 100 MHz was 3.05 against 3.95 at
+  1 MHz (scratch AC deck at tt). Fix: followers of 4 by 1 um, which moved
+  the -3 dB frequency to 248 MHz, and the matching loss counted in the offset
+  table above.
+
+Preamplifier gain
+  The first pair (20 by 1 um, with about 2 kohm between the sources) gave a
+  differential gain of 3.9. Even at a gain of 5.6 the hold node rose only
+  110 mV for an 80 mV input (scratch transient at tt), little beside the
+  followers' own drop. Fix: the
+  pair at 30 by 0.67 um with its sources almost joined and the loads raised
+  to 24 kohm, for a gain of 7.5 at 169 MHz, and the input capacitance near
+  the 150 fF budget.
+
+Redirection in the search
+  The first search wrote ``let crossed = lo_bottom < $half``, which the
+  ngspice control language reads as input redirection. The lower thresholds
+  ran to the end of the range. Fix: the ``lt`` and ``gt`` operators. napdb/rssi.py
+  now fails a bracket that still touches an end of the search range.
+
+Comparator kick
+  With one 1 pF capacitor on every node, the two comparators lifted the hold
+  node by 11 mV at each clock edge and a replica by 4 mV (scratch transient
+  at tt), an offset that moves with corner. Fix: the hold node gets twice a
+  replica's capacitor and bleed.
+
+Ripple against settling
+  A follower peak detector approaches its final level with a time constant
+  of C n U_T / I_bleed, about 36 mV of follower voltage over the fall rate,
+  while its ripple is the fall rate over half a period. The level at 80 mV
+  is only about 180 mV above rest (the step run), and no fall rate meets
+  both rows. The row rssi_ripple is listed in signoff/pending
+  with these attempts (``signoff sim`` of the rssi bench at tt):
+
+  ================================================ ========= ==========
+  Hold node                                        Ripple    Settling
+  ================================================ ========= ==========
+  1 pF, 0.25 uA, 1 pF replicas                     0.98 dB   458 ns
+  2 pF, 0.25 uA, 2 pF replicas                     0.84 dB   656 ns
+  1 pF, 0.5 uA, 1 pF replicas                      1.13 dB   251 ns
+  2 pF, 1 uA, replicas 1 pF and 0.5 uA (built)     0.90 dB   270 ns
+  2 pF, 1.5 uA, then 15 kohm and 2 pF              0.58 dB   374 ns
+  ================================================ ========= ==========
+
+  The last one adds a 30 ns RC after the hold node, whose capacitor adds to
+  the slow approach. A loop around the followers (an amplifier that drives
+  them from the difference of the output and the hold node) would shorten
+  the approach by its gain, and is the fix for the next cut.
