@@ -992,8 +992,10 @@ Figures
 
 The bench ``benches/rssi.sp`` drives the block from a floating source around
 1.309 V (V_cm at tt, ``signoff sim signoff/napdb.toml cell --corner tt``)
-through 250 ohm and 250 fF per output, with the clock and enable through 1
-kohm with 200 ps edges. Each threshold is a bisection of eight transients
+through 250 ohm and 250 fF per output, with the clock through 1 kohm from a
+pulse source with 200 ps edges. The enable comes through 1 kohm from a DC
+source that is set between runs, so that every record starts from a settled
+operating point. Each threshold is a bisection of eight transients
 between 45 and 180 mV of EMF, quoted at the pins. The upper threshold is the
 lowest amplitude at which hi fires on any of the decisions from 110 ns on (8
 clocks for the sine, 10 for the two-tone), and the lower one is the highest
@@ -1033,7 +1035,12 @@ ff_hot with 1.656) showed that the first cut holds at typical only. At
 ss_cold the upper threshold rose to 155 mV and the window to 9.5 dB, with a
 ripple of 0.53 dB and an input capacitance of 150.9 fF. At ff_hot the window
 was 4.56 dB around 98.1 mV, the ripple 1.36 dB and the supply current with en
-low 0.108 uA. The settling stayed between 269 and 272 ns.
+low 0.108 uA. The settling stayed between 269 and 272 ns. The cause of the wide window
+at ss_cold was not traced.
+
+Not run yet: the mismatch samples, a wake-up transient with the clock
+running, the delay from the clock edge to the hi and lo pins in a bench of
+its own, the crossings, and the closed loop with the gain logic.
 
 Design failures
 ~~~~~~~~~~~~~~~
