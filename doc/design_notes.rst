@@ -1076,10 +1076,11 @@ Comparator kick
 Ripple against settling
   A follower peak detector approaches its final level with a time constant
   of C n U_T / I_bleed, about 36 mV of follower voltage over the fall rate,
-  while its ripple is the fall rate over half a period. The level at 80 mV
-  is only about 180 mV above rest (the step run), and no fall rate meets
-  both rows. The row rssi_ripple is listed in signoff/pending
-  with these attempts (``signoff sim`` of the rssi bench at tt):
+  while its ripple grows with the fall rate. The level at 80 mV is only
+  about 180 mV above rest (the step run), and no fall rate tried meets both
+  rows. The row rssi_ripple is listed in signoff/pending with these
+  attempts (``signoff sim`` of the rssi bench at tt, on scratch copies of
+  the cell for all but the built one):
 
   ================================================ ========= ==========
   Hold node                                        Ripple    Settling
@@ -1089,9 +1090,17 @@ Ripple against settling
   1 pF, 0.5 uA, 1 pF replicas                      1.13 dB   251 ns
   2 pF, 1 uA, replicas 1 pF and 0.5 uA (built)     0.90 dB   270 ns
   2 pF, 1.5 uA, then 15 kohm and 2 pF              0.58 dB   374 ns
+  boosted followers, 2 pF, 1.5 uA                  0.78 dB   202 ns
+  boosted followers, 2 pF, 1 uA                    0.76 dB   320 ns
+  boosted followers, 3 pF, 1 uA                    0.48 dB   471 ns
+  boosted followers, 5 pF, 3 uA                    0.73 dB   222 ns
   ================================================ ========= ==========
 
-  The last one adds a 30 ns RC after the hold node, whose capacitor adds to
-  the slow approach. A loop around the followers (an amplifier that drives
-  them from the difference of the output and the hold node) would shorten
-  the approach by its gain, and is the fix for the next cut.
+  The fifth adds a 30 ns RC after the hold node, whose capacitor adds to the
+  slow approach. The last four give each follower a PMOS that sources the
+  hold node whenever the follower would carry more than a set current of
+  0.5 to 1.5 uA (a boosted follower, scratch copies of the cell). That took
+  out the slow approach, so the settling followed the fall rate alone, but
+  the ripple fell only with the fall rate, and with 5 pF the two-tone's
+  upper threshold rose to 163 mV. What sets the remaining ripple was not
+  traced, and the built cell keeps the plain followers.
