@@ -1102,5 +1102,11 @@ Ripple against settling
   0.5 to 1.5 uA (a boosted follower, scratch copies of the cell). That took
   out the slow approach, so the settling followed the fall rate alone, but
   the ripple fell only with the fall rate, and with 5 pF the two-tone's
-  upper threshold rose to 163 mV. What sets the remaining ripple was not
-  traced, and the built cell keeps the plain followers.
+  upper threshold rose to 163 mV, so the built cell keeps the plain
+  followers. In the built cell's ripple record the hold node rises for
+  about 22 ns as a peak passes, falls at 0.5 V/us for the other 25 ns or
+  so, and steps by +4 mV and -3 mV as the comparators start and reset. A
+  fall rate fast enough for the settling row gives at least 12 mV of droop
+  in 25 ns, which is 0.5 dB only on a level near 260 mV, so the next cut
+  needs about 1.5 times the detector's gain, more than the preamplifier's
+  headroom at the amplifier's V_cm allows in one stage.
