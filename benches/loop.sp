@@ -52,8 +52,8 @@ vstop stop 0 {stop_us * 1u}
 set wr_singlescale
 set wr_vecnames
 
-* Keep the analog time step control of the other benches. With XSPICE parts
-* ngspice lowers trtol from 7 to 1, which costs about a third more run time.
+* Keep the analog time step control of the other benches, because with XSPICE
+* parts ngspice lowers trtol from 7 to 1.
 set xtrtol=7
 
 let stop = @vstop[dc]

@@ -4,11 +4,11 @@ napdb closed gain loop from reset on a tone stepped 10 dB down
 .include benches/agc_logic.spice
 
 * EMF before the step, tone, step and record length, set with --at
-.param tone_mv=81.4
+.param tone_mv=109.4
 .param tone_mhz=20
-.param step_us=6.0
+.param step_us=5.2
 .param step_db=-10
-.param stop_us=12.0
+.param stop_us=11.0
 
 * supply and references
 vsup vdd 0 {vdd}
@@ -54,8 +54,8 @@ vstop stop 0 {stop_us * 1u}
 set wr_singlescale
 set wr_vecnames
 
-* Keep the analog time step control of the other benches. With XSPICE parts
-* ngspice lowers trtol from 7 to 1, which costs about a third more run time.
+* Keep the analog time step control of the other benches, because with XSPICE
+* parts ngspice lowers trtol from 7 to 1.
 set xtrtol=7
 
 let stop = @vstop[dc]
