@@ -1,12 +1,13 @@
 * napdb_agc through d_cosim
 .subckt agc_logic clk rst_n en agc_en hi lo code_in0 code_in1 code_in2 code_in3 g0 g1 g2 g3 settled over under
 
-* pins into the logic at half supply
+* Bridge the inputs at one threshold, half the supply, so that no edge reaches
+* Icarus as unknown. Every delay is set, because XSPICE defaults to 1 ns.
 abridge_in [code_in3 code_in2 code_in1 code_in0 lo hi agc_en en rst_n clk]
 + [d_ci3 d_ci2 d_ci1 d_ci0 d_lo d_hi d_agc_en d_en d_rst_n d_clk] agc_in
 .model agc_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 
-* Icarus takes the first element of a vector as its highest bit.
+* d_cosim takes the first node of each list as the vector's highest bit.
 alogic [d_ci3 d_ci2 d_ci1 d_ci0 d_lo d_hi d_agc_en d_en d_rst_n d_clk]
 + [d_under d_over d_settled d_g3 d_g2 d_g1 d_g0] agc_sim
 .model agc_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/napdb_agc_cosim.vvp"] delay=100p

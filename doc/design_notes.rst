@@ -1110,3 +1110,254 @@ Ripple against settling
   in 25 ns, which is 0.5 dB only on a level near 260 mV, so the next cut
   needs about 1.5 times the detector's gain, more than the preamplifier's
   headroom at the amplifier's V_cm allows in one stage.
+
+AGC loop
+--------
+
+The loop benches close the gain loop on the amplifier. The extracted macro
+drives napdb_rssi, simulated on transistors from its schematic, and the AGC
+logic (``rtl/napdb_agc.sv``) runs in Icarus inside ngspice through d_cosim.
+The logic reads the detector's hi and lo and the bench's clock, reset,
+enable, agc_en and code_in, and its code drives g0 to g3. Every deck feeds
+the macro as the other benches do: a floating EMF with 100 ohm per leg,
+250 fF on each output, 20 uA into the macro's ibias and 10 uA into the
+detector's, both from ideal sources on vdd. A pulse source gives the 20 MHz
+clock with 200 ps edges through 1 kohm, and one enable source, through
+1 kohm, drives the en pins of the macro, the detector and the logic. The
+detector's hi and lo carry 5 fF each for the logic's inputs and its rssi
+pin 50 fF for an ADC, as in the detector's own bench.
+
+Bridging the logic
+~~~~~~~~~~~~~~~~~~
+
+``benches/agc_logic.spice`` holds the subcircuit ``agc_logic``, which the
+three decks include.
+
+============ ============ ===================================================
+Part         Model        Setting
+============ ============ ===================================================
+inputs       adc_bridge   one threshold at half the supply, 10 ps delay
+logic        d_cosim      ``simulation="ivlng"``, 100 ps output delay
+outputs      dac_bridge   0 V and vdd, 200 ps edges, half the supply when
+                          unknown
+gain pins    resistor     1 kohm from each code bit into g0 to g3
+============ ============ ===================================================
+
+An adc_bridge passes an input between its two thresholds as unknown, so the
+bridge has a single threshold (``in_low`` equal to ``in_high``) and no
+edge ever reaches Icarus as x. Every bridge and the d_cosim instance are
+given their delay, because XSPICE otherwise puts 1 ns on each. The wrapper
+``benches/napdb_agc_cosim.sv`` packs the logic's ports into one input and
+one output vector, and d_cosim takes the first node of each list as the
+vector's highest bit, so the input list runs from code_in[3] to clk and the
+output list from under to code[0]. The code bits are recorded at the
+dac_bridge outputs (``xagc.g0s`` to ``xagc.g3s``), before the 1 kohm
+resistors, where all four bits move with the same edge. settled, over and
+under come out on nodes of the same names.
+
+The model line names the compiled logic as
+``sim_args=["$ROOT/build/rtl/napdb_agc_cosim.vvp"]``. signoff runs every
+simulation in a folder of its own and replaces ``$ROOT`` (or ``${ROOT}``) in
+the deck and in every file that it includes with the project's root. For a
+d_cosim model on ivlng whose ``sim_args`` path lies under the root it then
+links that file into the run folder (as ``cosimN``) and passes ``./cosimN``
+to ngspice, because ngspice lowers the case of the path. The run folder of
+each loop run therefore holds the link next to its deck. ``make rtl``
+compiles the vvp file, and ``make loop``, ``make loop_sine`` and ``make
+loop_wake`` depend on it and on the layout.
+
+ngspice lowers ``trtol`` from 7 to 1 as soon as a deck holds XSPICE parts.
+Each deck sets ``xtrtol=7`` to keep the time step control of the other
+benches, and limits the step to 5 ns (2 ns in ``loop_wake``, whose 50 MHz
+tone needs ten points a cycle for its envelope). On a copy of the loop deck
+with the detector and the logic taken out and the gain pins tied to code 0,
+the two output tones with a 5 ns limit came within 0.03 % of those with a
+1 ns limit, and 1 us took 17 s instead of 35 s. With the logic bridged in
+and the detector still out, 1 us took 36 s with a 1 ns limit and 19 s with
+5 ns. The full loop deck took 34 s for its first 1 us, its operating point
+included (``signoff sim signoff/napdb.toml loop --corner tt --at
+stop_us=1``, beside one other simulation), which set the record lengths
+below. The decks use ngspice's KLU solver, under which the same 1 us took
+30 s against 36 s with the default solver, the two run side by side, and
+the output differed by at most 0.06 uV.
+
+Benches and figures
+~~~~~~~~~~~~~~~~~~~
+
+=========== ============================================ ======== ==========================
+Bench       Stimulus                                     Record   Figures
+=========== ============================================ ======== ==========================
+loop        19 and 21 MHz, 25.2 mV of EMF per tone,      7.8 us   settle_updates,
+            from reset (code 0), released at 100 ns               steps_after, peak_mv,
+                                                                  code, over, under
+loop_sine   20 MHz, 109.4 mV of EMF, from reset, stepped 11 us    as loop, and
+            10 dB down in 1 ns at 5.2 us                          step_settle_updates,
+                                                                  code_before
+loop_wake   50 MHz, 72 mV of EMF, code_in 8 until        6.8 us   code_change, t_ns,
+            agc_en rises at 300 ns, en low from 3.0                steps_after, code_before,
+            to 5.0 us                                             code
+=========== ============================================ ======== ==========================
+
+``napdb/loop.py`` reads the record that each deck writes and prints the
+figures.
+
+==================== =========================================================
+Figure               Definition
+==================== =========================================================
+settle_updates       time from the reset release to settled rising, in updates
+                     of 400 ns
+steps_after          code changes after settled rose, in loop_sine while it
+                     is high before the step and after it rose again
+peak_mv              largest differential output from settled rising to the
+                     end of the record (after it rose again, in loop_sine)
+code, over, under    levels at the end of the record
+step_settle_updates  time from the input step (the source's level halfway)
+                     to settled rising again after it fell, in updates
+code_before          code at the input step or, in loop_wake, as en falls
+code_change          size of the difference of the final code from
+                     code_before
+t_ns                 en rising to the gain within 0.2 dB of its mean over the
+                     last 200 ns, from the envelope over a sliding 50 MHz
+                     cycle, as in the wake bench
+==================== =========================================================
+
+Every edge is taken where the node passes half the supply. The script fails
+when settled never rises, when the record ends less than two updates after
+settled rose (so that a step could be missed) or less than four after en
+rose, when a code bit or a flag stays between 10 % and 90 % of the supply
+for more than 1 ns (an unknown from the logic) or ends there, and when
+loop_sine's settled does not rise before the step or does not fall and rise
+again after it. From reset the logic spends two updates without a step and
+four more to raise settled, so a climb of n codes reads 6 + n updates, and
+the enable synchroniser and the first update's start add 0.15 of an update.
+
+Levels
+~~~~~~
+
+A loop that climbs from code 0 stops at the first code whose output clears
+the lower threshold, so every level puts that code 0.6 to 0.7 dB above the
+threshold, about half a step from the codes beside it. The gains per code at tt
+come from the gain bench (``signoff sim signoff/napdb.toml gain --corner
+tt``, from the EMF at 20 MHz) and the thresholds from the detector's bench
+(``signoff sim signoff/napdb.toml rssi --corner tt``): 62.8 mV and 98.4 mV
+peak for a sine, 67.7 mV and 105.6 mV for a two-tone.
+
+=========== ======================= ====== ========== ===========================
+Bench       EMF                     Code   Gain (dB)  Output (mV peak)
+=========== ======================= ====== ========== ===========================
+loop        50.4 mV peak, two-tone  9      1.96       63.2, below 67.7
+                                    10     3.19       72.8
+loop_sine   109.4 mV                3      -5.42      58.6, below 62.8
+                                    4      -4.13      68.0
+            34.6 mV after the step  11     4.45       57.7, below 62.8
+                                    12     5.75       67.0
+loop_wake   72 mV at 50 MHz         8      0.64       77.5, centre 78.6
+=========== ======================= ====== ========== ===========================
+
+The two-tone needs ten steps from code 0. The sine climbs only four, because
+a 10 dB step needs eight more codes and code 10 has only 6.95 dB of gain
+above it, and because a shorter first climb keeps its record within the CPU
+budget. Starting at code 4 it ends at code 12, clear of code 15, where
+under would be set. loop_wake starts near the window's centre, so any step
+after the wake-up comes from the wake-up itself. Its tone is at 50 MHz as in the wake
+bench, away from the 20 MHz clock, and its gain at code 8 is taken from the
+record before en falls. Each bench is one start code, to keep a run within
+5 CPU minutes.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff sim signoff/napdb.toml loop --corner tt``,
+``signoff sim signoff/napdb.toml loop_sine --corner tt`` and ``signoff sim
+signoff/napdb.toml loop_wake --corner tt`` on commit b66f700, the three run
+side by side while other simulations shared the machine. The CPU time is
+the ngspice run alone, from its deck's start to the end of its log on one
+thread, and the macro's extraction adds about 15 s to each command.
+
+==================== ========= ========= =========
+Figure               loop      loop_sine loop_wake
+==================== ========= ========= =========
+settle_updates       16.15     10.15
+steps_after          0         0         1
+peak_mv              72.05     66.75
+code                 10        12        7
+over, under          0, 0      0, 0
+step_settle_updates            12.40
+code_before                    4         8
+code_change                              1
+t_ns                                     1274
+CPU time (s)         227       321       183
+==================== ========= ========= =========
+
+The rows loop_settle (at most 17 updates), loop_steps (0), loop_sine_settle,
+loop_sine_step_settle (17 each) and loop_sine_steps (0) are met. The
+two-tone settles at code 10 after ten steps, as its level was chosen, with
+the output at 72.05 mV inside the window. The sine settles at code 4, and
+after the 10 dB step it climbs eight codes to code 12 in 12.40 updates,
+where its output is 66.75 mV. loop_wake_code and loop_wake_time are missed,
+and both stand in signoff/pending, by a fault of the detector that the last
+failure below shows.
+
+The CPU time moves with the load on the machine. Run again alone on the
+same commit, beside one other simulation, loop_sine took 258 s, against the
+321 s that it took beside the two other loop benches and further
+simulations, which is above the budget of 5 CPU minutes. loop took 191 s and
+loop_wake 165 s when the three ran side by side on an otherwise quiet
+machine with the default solver.
+
+Failures
+~~~~~~~~
+
+Logic that never moved
+  While the bridging was first tried, a Verilog module with no
+  ``timescale`` directive ran in d_cosim without ever changing an output.
+  ivlng advances Icarus in whole units of the module's time unit, 1 s by
+  default, so no clock edge was ever reached. The wrapper carries
+  ``timescale 1ns/1ps``, which also means that the logic sees every input
+  edge in whole nanoseconds. The same trial showed that ivlng opens the
+  ``sim_args`` file exactly as named, adding no ``.vvp``.
+
+Slow mixed-signal steps
+  The first trials ran with ``trtol`` at 1, as XSPICE sets it, and with the
+  other benches' 1 ns step limit. At the 36 s for 1 us that the copy with
+  the logic and no detector took even at ``xtrtol=7``, a 12 us record would
+  have run about 7 minutes before the detector added its own steps. Fix:
+  ``xtrtol=7`` and a 5 ns limit, checked against a 1 ns limit above.
+
+A sine that could not take its step
+  From code 10 the gain can rise only 6.95 dB, so a loop that had climbed
+  ten codes on a sine could not follow a 10 dB step down. The first level
+  therefore put the sine at code 6 (81.4 mV of EMF, stepped at 6.0 us, a
+  12 us record). That run met every row, settling in 12.15 updates and
+  again in 12.40 after the step at code 14, but its ngspice run took 313 s
+  beside the two other loop benches, over the 5 CPU minutes. A second run
+  climbed to code 4 and stepped at 5.0 us in a 10.8 us record. Its step fell
+  40 ns after an update had begun, and that update could not read lo on all
+  8 clocks, so the loop settled again only 12.9 updates after the step and
+  the record ended 640 ns after settled rose, which the script refused. Fix:
+  the step falls at 5.2 us, 160 ns before an update ends, so that the
+  detector is below its lower threshold from the first clock of the next
+  update, and the record is 11 us.
+
+Detector awake too late
+  In loop_wake the loop settled at code 8 before en fell, and stepped down
+  to code 7 at 6.26 us, the end of the third update after en rose at
+  5.0 us. A copy of the deck that also saved the detector's inner nodes
+  showed hi high from 30 ns to 1.1 us after en rose. The hold node
+  (``rssi``) was back at 0.48 V within 10 ns and at 0.69 V after 200 ns, but
+  the two replica nodes (``xrssi.thi``, ``xrssi.tlo``) rose together only to
+  0.47 to 0.56 V over the first 600 ns, against 0.77 V and 0.68 V before en
+  fell. A second copy,
+  with en low from 0.2 to 1.2 us and the PMOS threshold mirror's gate
+  (``xrssi.vbp``) saved, gave the cause. While en is low that gate is held
+  at vdd, and after en rises only the 5 uA feed pulls it down across the
+  gates of 19 PMOS units of 4 by 16 um: 1.46 V after 200 ns, 1.01 V after
+  400 ns, 0.72 V after 600 ns and its 0.54 V after about 1 us. Until then
+  the taps carry no threshold current (``xrssi.qhi`` and ``xrssi.qlo`` both
+  near 1.0 V, against 1.33 V and 1.23 V when settled), so the two thresholds
+  lie on the detector's rest level and any signal reads as hi. The logic's
+  two quiet updates cover 800 ns, and the third update sees hi. The fault is
+  the detector's, and no bench setting can mend it. Measured against the
+  gain before the false step, with the envelope of ``napdb/post.py`` on the
+  same record and its final window ending at 6.25 us, the gain settled
+  54 ns after en rose.

@@ -98,7 +98,7 @@ Drive inp and inn from a source that sets no common mode, such as a passive mixe
 
 ## AGC logic
 
-rtl/napdb_agc.sv is the gain control logic that steps the macro's gain code from the hi and lo decisions of a detector on its outputs. It is synthesisable SystemVerilog on a 20 MHz clock. The detector macro (napdb_rssi) and the closed loop on transistors are not built yet.
+rtl/napdb_agc.sv is the gain control logic that steps the macro's gain code from the hi and lo decisions of a detector on its outputs. It is synthesisable SystemVerilog on a 20 MHz clock. The loop closed on the macro and the level detector (napdb_rssi) on transistors is described in doc/design_notes.rst (AGC loop).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -125,7 +125,7 @@ benches/agc_tb.sv checks every rule above against a behavioural model of the det
 
 ## Using it
 
-You need ngspice 45, Magic 8.3, Icarus Verilog (iverilog and vvp), the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. A row that is not met stands in signoff/pending, which CI prints. It is empty at present.
+You need ngspice 45, Magic 8.3, Icarus Verilog (iverilog and vvp), the SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest (`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. A row that is not met stands in signoff/pending, which CI prints, with its best figure and the reason.
 
 Draw the layout first. Every bench needs the macro's GDS, and the bench targets build the layout when it is missing:
 
@@ -148,6 +148,8 @@ make test
 ```
 
 `make gain`, `make ac`, `make noise`, `make wake`, `make rewake`, `make function`, `make startup` and `make cell` run one bench at the corner given by CORNER, VDD and TEMP (tt, 1.8 V, 27 C by default). `make twotone CODE=15` runs the two-tone test at one code. Its tones are 15 mV per tone at the pins, and `signoff sim signoff/napdb.toml twotone --at tone_mv=5` sets another level. RES and CAP choose the passives' corner (high at ss, low at ff and typical otherwise by default).
+
+`make loop`, `make loop_sine` and `make loop_wake` run the closed gain loop at that corner: the extracted macro, the level detector on transistors and the AGC logic in Icarus through d_cosim, built first by `make rtl`. Each run takes 3 to 5 CPU minutes, and doc/design_notes.rst (AGC loop) gives the levels and the figures.
 
 | Target | What it does |
 |---|---|
