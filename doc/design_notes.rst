@@ -1107,6 +1107,7 @@ Ripple against settling
   about 22 ns as a peak passes, falls at 0.5 V/us for the other 25 ns or
   so, and steps by +4 mV and -3 mV as the comparators start and reset. A
   fall rate fast enough for the settling row gives at least 12 mV of droop
-  in 25 ns, which is 0.5 dB only on a level near 260 mV, so the next cut
-  needs about 1.5 times the detector's gain, more than the preamplifier's
-  headroom at the amplifier's V_cm allows in one stage.
+  in 25 ns. With the 7 mV of kicks that is 0.5 dB only on a level near
+  330 mV, so the next cut needs about 1.8 times the detector's gain, or
+  smaller kicks, and one preamplifier stage has no headroom for that gain
+  at the amplifier's V_cm.
