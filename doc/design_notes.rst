@@ -1154,7 +1154,10 @@ vector's highest bit, so the input list runs from code_in[3] to clk and the
 output list from under to code[0]. The code bits are recorded at the
 dac_bridge outputs (``xagc.g0s`` to ``xagc.g3s``), before the 1 kohm
 resistors, where all four bits move with the same edge. settled, over and
-under come out on nodes of the same names.
+under come out on nodes of the same names. Icarus sees every input edge in
+whole nanoseconds (the wrapper's ``timescale 1ns/1ps``), and the detector's
+outputs move about 2.3 ns after the clock edge, so the logic reads each
+decision at the next edge, never at the edge that made it.
 
 The model line names the compiled logic as
 ``sim_args=["$ROOT/build/rtl/napdb_agc_cosim.vvp"]``. signoff runs every
@@ -1195,7 +1198,7 @@ loop_sine   20 MHz, 109.4 mV of EMF, from reset, stepped 11 us    as loop, and
             10 dB down in 1 ns at 5.2 us                          step_settle_updates,
                                                                   code_before
 loop_wake   50 MHz, 72 mV of EMF, code_in 8 until        6.8 us   code_change, t_ns,
-            agc_en rises at 300 ns, en low from 3.0                steps_after, code_before,
+            agc_en rises at 300 ns, en low from 3.0               steps_after, code_before,
             to 5.0 us                                             code
 =========== ============================================ ======== ==========================
 
