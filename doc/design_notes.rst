@@ -1156,9 +1156,10 @@ dac_bridge outputs (``xagc.g0s`` to ``xagc.g3s``), before the 1 kohm
 resistors, where all four bits move with the same edge. settled, over and
 under come out on nodes of the same names. Icarus sees every input edge in
 whole nanoseconds (the wrapper's ``timescale 1ns/1ps``). In a copy of
-loop_wake that saved hi and lo, hi rose 1.2 ns and lo fell 2.9 ns after the
-clock's rise began, so each decision reaches the logic in a later
-nanosecond than its clock edge and is read at the next edge. Note that a
+loop_wake that saved hi and lo, hi rose 1.3 ns and lo fell 3.9 ns after the
+clock's rise began (and hi fell 13.8 ns after it, on a hold node near the
+threshold), so each decision reaches the logic in a later nanosecond than
+its clock edge and is read at the next edge. Note that a
 detector that answered within 1 ns could share a nanosecond with its edge.
 
 The model line names the compiled logic as
