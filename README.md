@@ -149,7 +149,7 @@ make test
 
 `make gain`, `make ac`, `make noise`, `make wake`, `make rewake`, `make function`, `make startup` and `make cell` run one bench at the corner given by CORNER, VDD and TEMP (tt, 1.8 V, 27 C by default). `make twotone CODE=15` runs the two-tone test at one code. Its tones are 15 mV per tone at the pins, and `signoff sim signoff/napdb.toml twotone --at tone_mv=5` sets another level. RES and CAP choose the passives' corner (high at ss, low at ff and typical otherwise by default).
 
-`make loop`, `make loop_sine` and `make loop_wake` run the closed gain loop at that corner: the extracted macro, the level detector on transistors and the AGC logic in Icarus through d_cosim, built first by `make rtl`. Each run takes 3 to 5 CPU minutes, and doc/design_notes.rst (AGC loop) gives the levels and the figures.
+`make loop`, `make loop_sine` and `make loop_wake` run the closed gain loop at that corner: the extracted macro, the level detector on transistors and the AGC logic in Icarus through d_cosim, built first by `make rtl`. Each run takes 3 to 5 CPU minutes on a quiet machine and more under load, and doc/design_notes.rst (AGC loop) gives the levels and the figures.
 
 | Target | What it does |
 |---|---|
