@@ -36,8 +36,8 @@ xtn3 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * Offset by hand from the kit's vth0 slopes (3.4 mV um for nfet_01v8, 5.5 for the lvt,
 * 5.9 for pfet_01v8), referred to the input through the detector's 2.5 mV a mV: the pair's
 * 20 um2 each give 1.1 mV sigma, the followers against their replicas 1.5 mV, a comparator
-* 1.2 mV and a threshold's current 0.5 mV. The chain is near 2.3 mV sigma, so 3 sigma is
-* 0.9 dB of the 63 mV threshold against the 0.5 dB budget. A larger pair would load the
+* 1.2 mV and a threshold's current 1 mV. The chain is near 2.4 mV sigma, so 3 sigma is
+* 1.0 dB of the 63 mV threshold against the 0.5 dB budget. A larger pair would load the
 * outputs beyond 150 fF, so the followers and comparators are the place to gain.
 xinp an outp sp vss sky130_fd_pr__nfet_01v8 w=30 l=0.67 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ regular Vt, better matching and more drain headroom at high V_cm than lvt
 xinn ap outn sn vss sky130_fd_pr__nfet_01v8 w=30 l=0.67 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xinp
@@ -58,29 +58,29 @@ xtln an qlo vss sky130_fd_pr__res_high_po_0p35 l=222 $ as xthp
 
 * threshold currents
 xfeed vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into ten units
-xpd0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of 0.5 uA, long so that the threshold units match
-xpd1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xpd3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xpd4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xpd5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xpd6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xpd7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xpd8 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xpd9 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xpd0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of 0.5 uA; 16 um2, so that the mirror's gate comes down within 0.25 us of wake
+xpd1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xpd3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xpd4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xpd5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xpd6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xpd7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xpd8 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xpd9 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xvbpoff vbp eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ units off while en is low
-xih0 qhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper threshold, a unit each
-xih1 qhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xih0
-xih2 qhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xih0
-xih3 qhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xih0
-xih4 qhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xih0
-xil0 qlo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower threshold, a unit each
-xil1 qlo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xil0
-xil2 qlo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xil0
+xih0 qhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper threshold, a unit each
+xih1 qhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xih0
+xih2 qhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xih0
+xih3 qhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xih0
+xih4 qhi vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xih0
+xil0 qlo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower threshold, a unit each
+xil1 qlo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xil0
+xil2 qlo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xil0
 
 * bleed bias
-xpb vbb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-xdb vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, long so that the sinks match
+xpb vbb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
+xdb vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 uA, long so that the sinks match; 5 um2, so that the bleed is back 0.45 us after wake
 xvbboff vbb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sinks off while en is low
 
 * detector
@@ -88,8 +88,8 @@ xvbboff vbb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * Each comparator then kicks all three nodes alike, and 1.28 dB steps settle at 0.25 V/us.
 xfdp vdd ap rssi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the hold node above the sinks' Vdsat at ss_cold
 xfdn vdd an rssi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xfdp
-xbd1 rssi vbb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bleed, 0.5 uA a sink
-xbd2 rssi vbb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xbd1
+xbd1 rssi vbb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bleed, 0.5 uA a sink
+xbd2 rssi vbb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xbd1
 xchd rssi vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ hold capacitor, 2 pF
 xdoff rssi enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp while off, l 0.5 so that it leaks little onto the hold node
 
@@ -98,12 +98,12 @@ xdoff rssi enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 * wake-up all three nodes rise together from vss.
 xfhp vdd qhi thi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xfdp
 xfhn vdd qhi thi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xfdp
-xbh thi vbb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xbd1
+xbh thi vbb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xbd1
 xchh thi vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, half of xchd
 xhoff thi enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xdoff
 xflp vdd qlo tlo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xfdp
 xfln vdd qlo tlo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xfdp
-xbl tlo vbb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xbd1
+xbl tlo vbb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xbd1
 xchl tlo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as xchh
 xloff tlo enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xdoff
 

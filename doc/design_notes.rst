@@ -932,15 +932,15 @@ at tt gave a differential gain of 7.6 at 1 MHz and a -3 dB frequency of
 
 The followers are nfet_01v8_lvt 4 by 1 um, so the hold node sits at 0.55 V at
 tt and stays above its sinks' Vdsat at ss_cold. The hold node has 2 pF
-(cap_mim_m3_1, 31 by 31 um) and 1 uA of bleed, two long sinks (1 by 20 um)
+(cap_mim_m3_1, 31 by 31 um) and 1 uA of bleed, two long sinks (0.5 by 10 um)
 mirrored from a 0.5 uA diode, so it falls at 0.5 V/us. Each replica is half
 of this, two followers of 2 by 1 um with one sink and 1 pF, at the same
 current density. The hold node carries both comparators and each replica
 one, so every comparator kicks its two inputs by the same voltage.
 
 Each threshold tap is the midpoint of two 222 kohm res_high_po (0.35 by
-222 um) from ``ap`` and ``an``, fed by PMOS units of 0.5 uA (pfet_01v8 4 by
-16 um) from a mirror of ten. The midpoint is exactly the preamplifier's
+222 um) from ``ap`` and ``an``, fed by PMOS units of 0.5 uA (pfet_01v8 2 by
+8 um) from a mirror of ten. The midpoint is exactly the preamplifier's
 common mode, so the tap is that level plus the units' current times 111
 kohm, about 52 mV a unit, and its replica follower sees the detector's own
 rest level plus the threshold. The upper tap takes five units and the lower
@@ -978,11 +978,11 @@ Part                                      Input sigma (mV)
 preamplifier pair, 20 um2 each            1.1
 followers against their replicas          1.5
 one comparator                            1.2
-threshold current, 5 units                0.5
-chain                                     2.3
+threshold current, 5 units                1.0
+chain                                     2.4
 ========================================= ====================
 
-Three sigma of the chain is 6.8 mV, 0.9 dB of the 63 mV threshold against
+Three sigma of the chain is 7.3 mV, 1.0 dB of the 63 mV threshold against
 the budget of 0.5 dB. A larger pair would load the outputs beyond 150 fF,
 so the followers and the comparators are where the next cut should gain.
 The mismatch run itself has not been made.
@@ -1072,6 +1072,21 @@ Comparator kick
   node by 11 mV at each clock edge and a replica by 4 mV (scratch transient
   at tt), an offset that moves with corner. Fix: the hold node gets twice a
   replica's capacitor and bleed.
+
+Threshold mirror slow to wake
+  The closed loop stepped down one code after every wake-up (loop_wake,
+  AGC loop below). While en is low the gate of the PMOS threshold mirror
+  (``vbp``) is held at vdd, and after en rises only the 5 uA feed pulled it
+  down across 19 units of 4 by 16 um. In a scratch transient of the detector
+  alone at tt (80 mV sine, clock running, en rising at 500 ns) the gate came
+  within 20 mV of its level 939 ns after en rose, the upper replica within
+  10 mV after 1056 ns, and hi was high from then on to the end of the 2.5 us
+  record, well past the logic's two quiet updates (800 ns). Fix: units of
+  2 by 8 um at the same W/L and the bleed sinks at 0.5 by 10 um. The same
+  transient then gave 242 ns for the gate, 324 ns for the upper replica
+  and 310 ns for the lower, with hi low throughout. The threshold units'
+  share of the offset doubles to 1.0 mV (Offset by hand above), and the
+  rssi bench's figures moved by at most 0.05 dB.
 
 Ripple against settling
   A follower peak detector approaches its final level with a time constant
