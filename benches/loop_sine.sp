@@ -6,9 +6,9 @@ napdb closed gain loop from reset on a tone stepped 10 dB down
 * EMF before the step, tone, step and record length, set with --at
 .param tone_mv=109.4
 .param tone_mhz=20
-.param step_us=5.2
+.param step_us=4.8
 .param step_db=-10
-.param stop_us=11.0
+.param stop_us=10.4
 
 * supply and references
 vsup vdd 0 {vdd}

@@ -28,6 +28,10 @@ LONGEST_EDGE_S = 1e-9
 WATCH_S = 2 * UPDATE_S
 PEAK_WINDOW_S = 500e-9
 
+# A sine's envelope is steady, so one update's end after settled rose shows a
+# step as well. The shorter record keeps the stepped sine within its CPU budget.
+SINE_WATCH_S = UPDATE_S + 100e-9
+
 # After the enable rises the logic waits two updates, so a step caused by the
 # wake-up ends the third at the earliest and must be inside the record.
 WAKE_WATCH_S = 4 * UPDATE_S
@@ -154,12 +158,12 @@ def loop_sine_figures(table):
         raise MeasureError("the source level does not step down")
     step = measure.crossing(table["time"], level, (level[0] + level[-1]) / 2, rising=False)
     settled = _first(edges(table, "settled_flag", rising=True, after=release), "settled rising after the reset release")
-    if step - settled < WATCH_S:
-        raise MeasureError(f"settled rose at {settled * 1e9:.4g} ns, less than {WATCH_S * 1e9:.4g} ns "
+    if step - settled < SINE_WATCH_S:
+        raise MeasureError(f"settled rose at {settled * 1e9:.4g} ns, less than {SINE_WATCH_S * 1e9:.4g} ns "
                            f"before the input step at {step * 1e9:.4g} ns")
     dropped = _first(edges(table, "settled_flag", rising=False, after=step), "settled falling after the input step")
     again = _first(edges(table, "settled_flag", rising=True, after=dropped), "settled rising again after the input step")
-    _watched(table, again, WATCH_S, "settled rose again")
+    _watched(table, again, SINE_WATCH_S, "settled rose again")
     return {
         "settle_updates": (settled - release) / UPDATE_S,
         "steps_after": code_changes(times, codes, settled, step) + code_changes(times, codes, again),

@@ -175,6 +175,21 @@ def test_sine_counts_steps_while_settled_only(moment, counted):
     assert loop.loop_sine_figures(table)["steps_after"] == 2 * counted
 
 
+def test_sine_needs_an_update_after_settled_rose_again():
+    table = _sine()
+    short = {name: values[table["time"] <= STEP + 12.3 * UPDATE + 450e-9] for name, values in table.items()}
+    with pytest.raises(MeasureError, match="record ends"):
+        loop.loop_sine_figures(short)
+
+
+def test_sine_needs_an_update_between_settled_and_the_step():
+    table = _sine()
+    table["settled_flag"] = _levels(table["time"], [(STEP - 450e-9, 1), (STEP + UPDATE - 30e-9, 0),
+                                                    (STEP + 12.3 * UPDATE, 1)])
+    with pytest.raises(MeasureError, match="before the input step"):
+        loop.loop_sine_figures(table)
+
+
 def test_sine_that_never_settles_again_fails():
     with pytest.raises(MeasureError, match="settled falling after the input step"):
         loop.loop_sine_figures(_sine(after_step=False))
