@@ -1212,8 +1212,8 @@ Bench       Stimulus                                     Record   Figures
 loop        19 and 21 MHz, 25.2 mV of EMF per tone,      7.8 us   settle_updates,
             from reset (code 0), released at 100 ns               steps_after, peak_mv,
                                                                   code, over, under
-loop_sine   20 MHz, 109.4 mV of EMF, from reset, stepped 11 us    as loop, and
-            10 dB down in 1 ns at 5.2 us                          step_settle_updates,
+loop_sine   20 MHz, 109.4 mV of EMF, from reset, stepped 10.4 us  as loop, and
+            10 dB down in 1 ns at 4.8 us                          step_settle_updates,
                                                                   code_before
 loop_wake   50 MHz, 72 mV of EMF, code_in 8 until        6.8 us   code_change, t_ns,
             agc_en rises at 300 ns, en low from 3.0               steps_after, code_before,
@@ -1245,8 +1245,8 @@ t_ns                 en rising to the gain within 0.2 dB of its mean over the
 
 Every edge is taken where the node passes half the supply. The script fails
 when settled never rises, when the record ends less than two updates after
-settled rose (so that a step could be missed) or less than four after en
-rose, when a code bit or a flag stays between 10 % and 90 % of the supply
+settled rose (one update and 100 ns in loop_sine, before the step and at
+the end), so that a step could be missed, or less than four after en rose, when a code bit or a flag stays between 10 % and 90 % of the supply
 for more than 1 ns (an unknown from the logic) or ends there, and when
 loop_sine's settled does not rise before the step or does not fall and rise
 again after it. From reset the logic spends two updates without a step and
@@ -1289,43 +1289,45 @@ record before en falls. Each bench is one start code, to keep a run within
 Results
 ~~~~~~~
 
-The figures come from ``signoff sim signoff/napdb.toml loop --corner tt``,
-``signoff sim signoff/napdb.toml loop_sine --corner tt`` and ``signoff sim
-signoff/napdb.toml loop_wake --corner tt`` on commit b66f700, the three run
-side by side while other simulations shared the machine. The CPU time is
-the ngspice run alone, from its deck's start to the end of its log on one
-thread, and the macro's extraction adds about 15 s to each command.
+The figures come from ``signoff sim signoff/napdb.toml loop --corner tt``
+and ``signoff sim signoff/napdb.toml loop_wake --corner tt`` on commit
+5c51322, run side by side with the stepped sine's previous record, and from
+``signoff sim signoff/napdb.toml loop_sine --corner tt`` on commit 63d97f3,
+run alone. The CPU time is the ngspice run alone, from its deck's start to
+the end of its log on one thread, and the macro's extraction adds about
+15 s to each command.
 
 ==================== ========= ========= =========
 Figure               loop      loop_sine loop_wake
 ==================== ========= ========= =========
 settle_updates       16.15     10.15
-steps_after          0         0         1
+steps_after          0         0         0
 peak_mv              72.05     66.75
-code                 10        12        7
+code                 10        12        8
 over, under          0, 0      0, 0
 step_settle_updates            12.40
 code_before                    4         8
-code_change                              1
-t_ns                                     1274
-CPU time (s)         227       321       183
+code_change                              0
+t_ns                                     54.27
+CPU time (s)         203       283       180
 ==================== ========= ========= =========
 
-The rows loop_settle (at most 17 updates), loop_steps (0), loop_sine_settle,
-loop_sine_step_settle (17 each) and loop_sine_steps (0) are met. The
-two-tone settles at code 10 after ten steps, as its level was chosen, with
-the output at 72.05 mV inside the window. The sine settles at code 4, and
-after the 10 dB step it climbs eight codes to code 12 in 12.40 updates,
-where its output is 66.75 mV. loop_wake_code and loop_wake_time are missed,
-and both stand in signoff/pending, by a fault of the detector that the last
-failure below shows.
+Every row of the loop is met: loop_settle and loop_sine_settle (at most 17
+updates), loop_steps and loop_sine_steps (no step), loop_sine_step_settle
+(17 updates), loop_wake_code (no code change) and loop_wake_time (250 ns).
+The two-tone settles at code 10 after ten steps, as its level was chosen,
+with the output at 72.05 mV inside the window. The sine settles at code 4,
+and after the 10 dB step it climbs eight codes to code 12. After en was low
+for 2 us, the loop keeps code 8 and makes no step, and the gain is back
+within 0.2 dB 54 ns after en rises, against 57.7 ns at worst over the
+corners in the wake bench.
 
-The CPU time moves with the load on the machine. Run again alone on the
-same commit, beside one other simulation, loop_sine took 258 s, against the
-321 s that it took beside the two other loop benches and further
-simulations, which is above the budget of 5 CPU minutes. loop took 191 s and
-loop_wake 165 s when the three ran side by side on an otherwise quiet
-machine with the default solver.
+The CPU time moves with the load on the machine by 15 % or more. The
+stepped sine, the longest record, took 301 s beside the two other loop
+benches in its 11 us form and 258 s alone, which is why its record was cut
+to 10.4 us (see below). That record took 283 s alone, beside one
+simulation of other work, so it stays close to the budget of 5 CPU
+minutes.
 
 Failures
 ~~~~~~~~
@@ -1357,29 +1359,32 @@ A sine that could not take its step
   40 ns after an update had begun, and that update could not read lo on all
   8 clocks, so the loop settled again only 12.9 updates after the step and
   the record ended 640 ns after settled rose, which the script refused. Fix:
-  the step falls at 5.2 us, 160 ns before an update ends, so that the
-  detector is below its lower threshold from the first clock of the next
-  update, and the record is 11 us.
+  the step falls 160 ns before an update ends, so that the detector is
+  below its lower threshold from the first clock of the next update. At
+  5.2 us in an 11 us record that run met every row but took 301 s beside
+  the two other loop benches and 258 s alone. The sine's envelope is
+  steady, so one update's end after settled rose shows a step as well as
+  two. The sine is therefore watched for one update and 100 ns before the
+  step and after settling again, and steps at 4.8 us in a 10.4 us record.
 
 Detector awake too late
-  In loop_wake the loop settled at code 8 before en fell, and stepped down
-  to code 7 at 6.26 us, the end of the third update after en rose at
-  5.0 us. A copy of the deck that also saved the detector's inner nodes
-  showed hi high from 30 ns to 1.1 us after en rose. The hold node
-  (``rssi``) was back at 0.48 V within 10 ns and at 0.69 V after 200 ns, but
-  the two replica nodes (``xrssi.thi``, ``xrssi.tlo``) rose together only to
-  0.47 to 0.56 V over the first 600 ns, against 0.77 V and 0.68 V before en
-  fell. A second copy,
-  with en low from 0.2 to 1.2 us and the PMOS threshold mirror's gate
-  (``xrssi.vbp``) saved, gave the cause. While en is low that gate is held
-  at vdd, and after en rises only the 5 uA feed pulls it down across the
-  gates of 19 PMOS units of 4 by 16 um: 1.46 V after 200 ns, 1.01 V after
-  400 ns, 0.72 V after 600 ns and its 0.54 V after about 1 us. Until then
-  the taps carry no threshold current (``xrssi.qhi`` and ``xrssi.qlo`` both
-  near 1.0 V, against 1.33 V and 1.23 V when settled), so the two thresholds
-  lie on the detector's rest level and any signal reads as hi. The logic's
-  two quiet updates cover 800 ns, and the third update sees hi. The fault is
-  the detector's, and no bench setting can mend it. Measured against the
-  gain before the false step, with the envelope of ``napdb/post.py`` on the
-  same record and its final window ending at 6.25 us, the gain settled
-  54 ns after en rose.
+  With the first cut of the detector, loop_wake settled at code 8 before en
+  fell and stepped down to code 7 at 6.26 us, the end of the third update
+  after en rose at 5.0 us (code_change 1, t_ns 1274 on commit b66f700). A
+  copy of the deck that also saved the detector's inner nodes showed hi
+  high from 30 ns to 1.1 us after en rose. The hold node (``rssi``) was
+  back at 0.48 V within 10 ns and at 0.69 V after 200 ns, but the two
+  replica nodes (``xrssi.thi``, ``xrssi.tlo``) rose together only to 0.47 to
+  0.56 V over the first 600 ns, against 0.77 V and 0.68 V before en fell. A
+  second copy, with en low from 0.2 to 1.2 us and the PMOS threshold
+  mirror's gate (``xrssi.vbp``) saved, gave the cause. While en is low that
+  gate is held at vdd, and after en rises only the 5 uA feed pulled it down
+  across the gates of 19 PMOS units of 4 by 16 um: 1.46 V after 200 ns,
+  1.01 V after 400 ns, 0.72 V after 600 ns and its 0.54 V after about 1 us.
+  Until then the taps carried no threshold current (``xrssi.qhi`` and
+  ``xrssi.qlo`` both near 1.0 V, against 1.33 V and 1.23 V when settled), so
+  the two thresholds lay on the detector's rest level and any signal read
+  as hi, past the logic's two quiet updates (800 ns). Fix, in the detector:
+  threshold units of 2 by 8 um (RSSI detector, "Threshold mirror slow to
+  wake", commit fb22d77). With it the loop keeps its code over the
+  power-down, as in the table above.
