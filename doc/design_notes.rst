@@ -403,7 +403,7 @@ with the array alone extracted. With the whole macro extracted they are
 256.4 and 211.7 MHz (Drawn macro).
 
 Drawn mirror and power-down block
---------------------------------
+---------------------------------
 
 ``layout/napdb_mirror.tcl`` draws the reference diode as one tail finger,
 with the kit generator's settings of the array's tails (W 10.5 um, L 1.5 um,
