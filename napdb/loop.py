@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -225,20 +224,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["loop", "loop_sine", "loop_wake"])
     parser.add_argument("--folder", help="the run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("give --folder or set SIGNOFF_DIR")
-        found = figures(args.bench, folder)
-        for name, value in found.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"Error: napdb.loop {args.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.8g}")
-    return 0
+    return post.report(f"napdb.loop {args.bench}", lambda: figures(args.bench, post.run_folder(args.folder)))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,6 @@ unreadable result makes it exit non-zero and print no figure.
 
 import argparse
 import json
-import math
 import os
 import re
 import subprocess
@@ -114,23 +113,17 @@ def bench(folder, header, netlist):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m napdb.modelbench", description=__doc__.splitlines()[0])
     parser.parse_args(argv)
-    try:
+
+    def compute():
         folder = os.environ.get("SIGNOFF_DIR")
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         for key, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
             if not value:
                 raise BenchError(f"{key} is not set; signoff runs this bench")
-        found = bench(folder, header, netlist)
-        for name, value in found.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except (BenchError, MeasureError, model.FitError) as error:
-        print(f"Error: model bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.8g}")
-    return 0
+        return bench(folder, header, netlist)
+
+    return post.report("model bench", compute, (BenchError, MeasureError, model.FitError))
 
 
 if __name__ == "__main__":

@@ -448,6 +448,29 @@ def figures(bench, folder, n_in=None, tone_mv=None):
     raise MeasureError(f"no bench named {bench}")
 
 
+def run_folder(given):
+    """The run folder: the one given, else $SIGNOFF_DIR."""
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("give --folder or set SIGNOFF_DIR")
+    return folder
+
+
+def report(program, compute, errors=(MeasureError,)):
+    """Print the figures that compute() returns, or why there are none, and return the exit status."""
+    try:
+        found = compute()
+        for name, value in found.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except errors as error:
+        print(f"Error: {program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.8g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m napdb.post", description="Print a bench's figures from the data that its deck wrote.")
     parser.add_argument("bench", choices=["gain", "ac", "twotone", "tone", "noise", "wake", "rewake", "function", "startup"])
@@ -455,24 +478,16 @@ def main(argv=None):
     parser.add_argument("--n-in", type=float, help="input-side null cells, to fit N_load + k (gain only)")
     parser.add_argument("--tone-mv", help="tone level per tone at the pins in mV (twotone only; default $SIGNOFF_TONE_MV, else 15)")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("give --folder or set SIGNOFF_DIR")
+
+    def compute():
+        folder = run_folder(args.folder)
         if args.n_in is not None and args.bench != "gain":
             raise MeasureError("--n-in serves the gain bench alone")
         if args.tone_mv is not None and args.bench != "twotone":
             raise MeasureError("--tone-mv serves the twotone bench alone")
-        found = figures(args.bench, folder, args.n_in, args.tone_mv)
-        for name, value in found.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"Error: napdb.post {args.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.8g}")
-    return 0
+        return figures(args.bench, folder, args.n_in, args.tone_mv)
+
+    return report(f"napdb.post {args.bench}", compute)
 
 
 if __name__ == "__main__":

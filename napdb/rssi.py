@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 from napdb import measure
 from napdb.measure import MeasureError, db
-from napdb.post import read_table
+from napdb.post import read_table, report, run_folder
 
 # threshold searches, in the order of the deck
 SEARCHES = {1: "thr_hi_mv", 2: "thr_lo_mv", 3: "thr_hi_2t_mv", 4: "thr_lo_2t_mv"}
@@ -187,20 +186,8 @@ def main(argv=None):
     parser.add_argument("--bandwidth", action="store_true", help="the amplifier's bandwidth with and without the detector (bench rssi_bw)")
     parser.add_argument("--folder", help="the run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("give --folder or set SIGNOFF_DIR")
-        found = bandwidth_figures(folder) if args.bandwidth else detector_figures(folder)
-        for name, value in found.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"Error: napdb.rssi: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.8g}")
-    return 0
+    compute = bandwidth_figures if args.bandwidth else detector_figures
+    return report("napdb.rssi", lambda: compute(run_folder(args.folder)))
 
 
 if __name__ == "__main__":

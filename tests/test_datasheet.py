@@ -11,6 +11,10 @@ import pytest
 from napdb import datasheet
 from napdb.datasheet import DatasheetError
 
+import benchfiles
+
+_write = benchfiles.write_table
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 MODEL_CASE = CASES / "model_results.json"
@@ -25,15 +29,6 @@ POLE_HZ = {"tt": 300e6, "ss_cold": 320e6, "ss_hot": 270e6, "ff_hot": 300e6}
 RISE_S = 2e-6
 WAKE_TAU_S = 8e-9
 OFF_SHARE = 0.01
-
-
-def _write(path, table):
-    """A file in the form that ngspice's wrdata gives with vector names."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    names = list(table)
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    lines += [" ".join(f"{value: .10e}" for value in row) for row in zip(*table.values())]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def _printed(path, figures):

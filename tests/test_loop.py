@@ -8,6 +8,16 @@ import pytest
 from napdb import loop
 from napdb.measure import MeasureError
 
+import benchfiles
+
+_write = benchfiles.write_table
+_figures = benchfiles.figures
+
+
+def _run(capsys, *argv):
+    return benchfiles.run(capsys, loop.main, *argv)
+
+
 CASES = Path(__file__).parent / "cases"
 SUPPLY = 1.8
 UPDATE = 400e-9
@@ -258,28 +268,6 @@ def test_wake_before_settled_fails():
 
 
 # Files
-
-def _write(path, table):
-    names = list(table)
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    lines += [" ".join(f"{value: .10e}" for value in row) for row in zip(*table.values())]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def _run(capsys, *argv):
-    code = loop.main(list(argv))
-    printed = capsys.readouterr()
-    return code, printed.out, printed.err
-
-
-def _figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure line: {line!r}"
-        found[name] = float(value)
-    return found
-
 
 def test_loop_file_round_trip(tmp_path, capsys):
     _write(tmp_path / "loop.dat", _record(_climb(10), [(_settled_at(16.1), 1)], 7.6e-6, step=1e-9))

@@ -9,16 +9,13 @@ import pytest
 from napdb import measure, model, modelbench
 from napdb.measure import MeasureError
 
+import benchfiles
+
+_write = benchfiles.write_table
+_figures = benchfiles.figures
+
 FREQ = np.logspace(6, 9.6, 73)
 VOLTS = np.linspace(-0.6, 0.6, 241)
-
-
-def _write(path, table):
-    """A file in the form that ngspice's wrdata gives with vector names."""
-    names = list(table)
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    lines += [" ".join(f"{value: .10e}" for value in row) for row in zip(*table.values())]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def _fit_files(folder, gm=1e-3, rf=200e3, gds=0.0, c_gate=0.0, c_drain=0.0, cube=0.0):

@@ -9,31 +9,18 @@ import pytest
 from napdb import measure, post
 from napdb.measure import MeasureError
 
-CASES = Path(__file__).parent / "cases"
-CODES = np.arange(16)
+import benchfiles
 
-
-def _write(path, table):
-    """A file in the form that ngspice's wrdata gives with vector names."""
-    names = list(table)
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    lines += [" ".join(f"{value: .10e}" for value in row) for row in zip(*table.values())]
-    Path(path).write_text("\n".join(lines) + "\n")
+_write = benchfiles.write_table
+_figures = benchfiles.figures
 
 
 def _run(capsys, *argv):
-    code = post.main(list(argv))
-    printed = capsys.readouterr()
-    return code, printed.out, printed.err
+    return benchfiles.run(capsys, post.main, *argv)
 
 
-def _figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure line: {line!r}"
-        found[name] = float(value)
-    return found
+CASES = Path(__file__).parent / "cases"
+CODES = np.arange(16)
 
 
 # Reading files

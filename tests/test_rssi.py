@@ -10,15 +10,17 @@ import pytest
 from napdb import rssi
 from napdb.measure import MeasureError
 
+import benchfiles
+
+_write = benchfiles.write_table
+_figures = benchfiles.figures
+
+
+def _run(capsys, *argv):
+    return benchfiles.run(capsys, rssi.main, *argv)
+
+
 CASES = Path(__file__).parent / "cases"
-
-
-def _write(path, table):
-    """A file in the form that ngspice's wrdata gives with vector names."""
-    names = list(table)
-    lines = [" ".join(f"{name:<17}" for name in names)]
-    lines += [" ".join(f"{value: .10e}" for value in row) for row in zip(*table.values())]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def _search(number, lower, upper):
@@ -53,15 +55,6 @@ def _detector_folder(folder, thresholds, capacitance=100e-15, ripple=0.05, tau=8
     time = np.linspace(0, 310e-9, 3101)
     _write(folder / "off.dat", {"time": time, "i_supply": off_current * np.ones_like(time), "supply": 1.8 * np.ones_like(time),
                                 "hi_pin": np.zeros_like(time), "lo_pin": np.zeros_like(time)})
-
-
-def _figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure line: {line!r}"
-        found[name] = float(value)
-    return found
 
 
 # Threshold searches
@@ -141,12 +134,6 @@ def test_input_capacitance_from_the_admittance():
 
 
 # Commands
-
-def _run(capsys, *argv):
-    code = rssi.main(list(argv))
-    printed = capsys.readouterr()
-    return code, printed.out, printed.err
-
 
 def test_detector_figures_from_known_files(tmp_path, capsys):
     _detector_folder(tmp_path, {1: 0.1, 2: 0.063, 3: 0.11, 4: 0.07})
