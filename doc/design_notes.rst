@@ -1002,20 +1002,21 @@ clocks for the sine, 10 for the two-tone), and the lower one is the highest
 at which lo is high on every one of them. ``benches/rssi_bw.sp`` gives the
 amplifier's bandwidth at code 15 with and without the detector. It is a deck
 of its own, because the extracted macro would slow every transient of the
-detector's bench about tenfold. The figures are from ``signoff sim
-signoff/napdb.toml rssi rssi_bw --corner tt -j 2`` on the commit that
-added these notes. The two took 67 s of CPU together, about 50 s of it the
-detector's bench.
+detector's bench about tenfold. The figures are from ``signoff run
+signoff/napdb.toml`` inside ``bash .ci/run`` on a clean clone of commit
+6a6a558, with the threshold mirror as mended below. The two benches took
+67 s of CPU together in ``signoff sim`` runs while the cell was designed,
+about 50 s of it the detector's bench.
 
 ================================== ======== ============== ========
 Figure                             tt       Limit          Row
 ================================== ======== ============== ========
 upper threshold, sine (mV)         98.4
-lower threshold, sine (mV)         62.8
+lower threshold, sine (mV)         63.1
 upper threshold, two-tone (mV)     105.6
 lower threshold, two-tone (mV)     67.7
-window (dB)                        3.90     3.5 to 5       met
-centre (mV)                        78.6     63.6 to 100.7  met
+window (dB)                        3.86     3.5 to 5       met
+centre (mV)                        78.8     63.6 to 100.7  met
 ripple at 10 MHz (dB)              0.90     at most 0.5    missed
 settling of a 1.28 dB step (ns)    270      at most 300    met
 input capacitance per output (fF)  145.8    at most 150    met
@@ -1262,7 +1263,10 @@ threshold, about half a step from the codes beside it. The gains per code at tt
 come from the gain bench (``signoff sim signoff/napdb.toml gain --corner
 tt``, from the EMF at 20 MHz) and the thresholds from the detector's bench
 (``signoff sim signoff/napdb.toml rssi --corner tt``): 62.8 mV and 98.4 mV
-peak for a sine, 67.7 mV and 105.6 mV for a two-tone.
+peak for a sine, 67.7 mV and 105.6 mV for a two-tone. These are the
+thresholds before the threshold mirror was mended; the mended cell's lower
+threshold for a sine is 63.1 mV (RSSI detector, Figures), 0.04 dB higher,
+which moves none of the codes below.
 
 =========== ======================= ====== ========== ===========================
 Bench       EMF                     Code   Gain (dB)  Output (mV peak)

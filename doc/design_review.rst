@@ -7,7 +7,9 @@ more cases (C1 and C2) came from a second reading of the plan and the
 specification, R8 to R14 from a review of the first cut, and D1 and D2 are
 the two findings of that review that were left to the datasheet. R15 to R20
 came from a review of the drawn array, the model and the datasheet, which
-measured R15 and R20 with its own runs. Each row gives
+measured R15 and R20 with its own runs. E1 to E5 came from a review of the
+level detector and the AGC loop before they were designed, and their runs
+are at tt alone for this first cut. Each row gives
 the failing case, its severity, the fix and the test or run that covers it,
 with the result of that run on the present design. Unless a row says
 otherwise, results come from ``signoff run signoff/napdb.toml`` on the
@@ -380,3 +382,95 @@ extraction (capacitance only).
        0.494 dB at 368 ohm and 0.542 dB at 514 ohm per leg, and the gain
        rows hold up to about 390 ohm per leg at every corner. At 1000 ohm
        the error is 0.58 to 0.66 dB and the span 16.6 to 17.4 dB.
+   * - E1
+     - A loop that reads hi and lo once an update hunts on a two-tone. At 19
+       and 21 MHz (a 500 ns envelope) against 400 ns updates, a behavioural
+       loop with a 290 ns detector stepped at 32 of 40 updates over codes 6
+       to 8, and settled never rose.
+     - Blocks the closed loop for anything but a sine.
+     - hi and lo are read on every clock. An update steps down on hi at any
+       of its 8 clocks and up only on lo at all 8, and the window is at
+       least 3.5 dB wide.
+     - The ``agc`` bench (a two-tone envelope from codes 0 and 15), then the
+       ``loop`` bench on transistors (19 and 21 MHz from reset) and
+       ``loop_sine``.
+     - The ``agc`` bench's two-tone cases settle with no step in the next
+       40 updates, with lo read on 152 to 203 of their clocks. On
+       transistors the two-tone climbs ten codes from reset and settled
+       rises after 16.15 updates (row loop_settle, at most 17) at code 10,
+       with the output at 72.1 mV peak, inside the window of 62.8 to
+       98.4 mV, and no step after it (row loop_steps). The sine settles
+       after 10.15 updates and again 12.40 updates after a 10 dB step down,
+       with no step after either. The detector's window is 3.86 dB
+       (row rssi_window).
+   * - E2
+     - Power-down and wake-up drive the loop. At ss_cold, code 7, the
+       outputs sit 0.55 V above V_cm while off, a stand-in detector read
+       475 mV for 2.5 us after wake against a 12 mV threshold, and the code
+       walked from 7 to 1. A clock running inside the macro while off costs
+       about 1 uA per 25 fF at ff_hot.
+     - Breaks wake-up with the loop on, risks off_current.
+     - en goes into the logic, which freezes the code while en is low and
+       makes no step in the first two updates after en rises. While en is
+       low the detector forces hi and lo low, ties its hold capacitor and
+       replicas to vss and stops its clock inside.
+     - The ``agc`` bench (en toggles, hi forced after wake), ``loop_wake`` on
+       transistors, and ``off_ua`` of the ``rssi`` bench with the clock
+       running.
+     - ``loop_wake`` first failed: the detector's threshold mirror took about
+       1 us to wake, hi held for 1.1 us after en rose, and the loop stepped
+       from code 8 to 7 (doc/design_notes.rst, RSSI detector, "Threshold
+       mirror slow to wake"). With the mirror mended, the code stays at 8
+       over 2 us of power-down (row loop_wake_code) and the gain is back
+       within 0.2 dB 54.3 ns after en rises (row loop_wake_time, at most
+       250 ns). The detector draws 0.0033 uA with en low and the clock
+       running (row rssi_off, at most 0.2 uA at tt; ff_hot is not run yet).
+   * - E3
+     - A source follower on the outputs gives only a few mV, so offset and
+       loading conflict, and it reads power rather than peak. The stand-in
+       gave 5.1 and 12.2 mV for 31.5 and 50 mV per side at ss_cold, and a
+       two-tone of the same peak read 6.4 mV, so the loop would let it rise
+       3 dB.
+     - Blocks the window and offset budgets.
+     - A preamplifier of gain 5 to 10 ahead of a full-wave detector, an
+       offset budget over the whole chain, up to 150 fF per output, the
+       window checked with a two-tone of the same peak, and PMOS-input
+       comparators.
+     - ``rssi`` bench (thresholds for a sine and a two-tone, input
+       capacitance) and ``rssi_bw`` (the amplifier's bandwidth with the
+       detector on its outputs). The offset over mismatch samples is not run
+       yet.
+     - The preamplifier's gain is 7.6. A two-tone reaches each threshold at
+       a peak 0.6 dB above a sine's (105.6 against 98.4 mV, 67.7 against
+       63.1 mV), against the 3 dB of the stand-in. The input capacitance is
+       145.8 fF per output (row rssi_load, at most 150 fF), and the
+       amplifier's bandwidth at code 15 falls from 277.8 to 268.6 MHz at tt
+       with the detector on. The offset estimated by hand is 2.4 mV sigma,
+       1.0 dB of the lower threshold at 3 sigma against 0.5 dB, so the
+       budget is expected to fail. The ripple at 10 MHz is 0.90 dB against
+       0.5 dB (row rssi_ripple, in signoff/pending).
+   * - E4
+     - A mirror row at 3 % of five times ibias in circuit fails at ss_cold,
+       because the unit tail carries 94.2 uA (-5.8 %) at its real Vds of
+       0.211 V and 100.5 uA with its drain at vbn.
+     - Would have locked a failing row.
+     - The mirror's matching is judged with the tail's drain held at vbn,
+       and the in-circuit current is reported as a figure.
+     - ``signoff run signoff/napdb_mirror.toml`` at every corner, and the
+       cell bench's tail current.
+     - The row mirror_ratio holds within 0.49 % at worst (ss_cold). The
+       unit tail in circuit carries 93.9 uA at ss_cold against 98.9 uA at
+       tt (``signoff sim signoff/napdb.toml cell``, doc/design_notes.rst,
+       Unit cell).
+   * - E5
+     - settled rises at the ends of the range while the output is outside
+       the window. An EMF above about 309 mV at code 0 holds hi with no step
+       possible, and one below about 19.6 mV at code 15 holds lo.
+     - Wrong signal strength at both ends, and a bench that passes it.
+     - settled rises only after 4 updates that call for no step, and the
+       over and under flags mark the two ends.
+     - The ``agc`` bench, with inputs beyond both ends of the range.
+     - An input too large walks the code to 0 with over set and settled
+       low, and one too small walks it to 15 with under set and settled low
+       (``agc`` bench, failures = 0 in 141 checks). The loop benches end
+       with over and under low. The ends are not run on transistors yet.

@@ -19,7 +19,7 @@ napdb is a fully differential variable-gain amplifier macro for the IF path of a
 
 ## Results
 
-Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit a6910de, whose last line is SIGNOFF PASS (the whole CI took 17.9 minutes; the clean-clone runs on commits 6cfb86a and 90ffd09, 18.3 and 14.1 minutes, and an earlier sign-off run on commit 5ccad71 gave the same figures). Each is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the whole macro, the gain array, the tail mirror and the power-down block, from its flat extraction with capacitance only, so every row below is met on the extracted macro except model_agreement, whose unit-cell fits are taken from the cell's schematic on purpose and compared with the extracted macro. Mismatch rows take 20 fixed-seed samples at each corner they name. Only model_agreement involves the model, which it compares with the transistors.
+Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit 6a6a558 (the whole CI took 20.8 minutes; earlier clean-clone runs on commits a6910de, 6cfb86a and 90ffd09 gave the same figures for these rows). That run ends SIGNOFF OPEN, because the level detector's ripple row stands in signoff/pending (Level detector and gain loop, below). Every row of this table is met. Each is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the whole macro, the gain array, the tail mirror and the power-down block, from its flat extraction with capacitance only, so every row below is met on the extracted macro except model_agreement, whose unit-cell fits are taken from the cell's schematic on purpose and compared with the extracted macro. Mismatch rows take 20 fixed-seed samples at each corner they name. Only model_agreement involves the model, which it compares with the transistors.
 
 | Row | Specification | Result | Worst corner | Status |
 |---|---|---|---|---|
@@ -43,11 +43,11 @@ Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/
 | rewake | at most 250 ns after en low for 20, 45, 70 and 150 ns (own row) | 57.7 ns (45.1 to 57.7) | ss_hot | met on the extracted macro |
 | off_isolation | at most -30 dB at 50 MHz while en is low (own row) | -38.3 dB (-42.8 to -38.3) | ss_cold | met on the extracted macro |
 
-The gain runs from -9.80 dB at code 0 to +10.14 dB at code 15 at tt, from the source EMF. signoff/pending is empty. Both planted faults are caught: the unit cell's PMOS pair entered at the wrong length in the schematic that the model fits, by model_agreement (1.08 dB), and the delay resistor returned to vss in the layout and the schematic by off_current (13.4 uA). doc/design_notes.rst gives the shorter benches at the four crossings of supply, temperature and passives on the extracted macro, and a 300-sample gain run at tt on the extracted macro.
+The gain runs from -9.80 dB at code 0 to +10.14 dB at code 15 at tt, from the source EMF. signoff/pending holds the detector's ripple row and the parts of the detector and the loop that are not built yet. The four planted faults of signoff/napdb.toml are caught, the two below and the two of the detector and the logic (Level detector and gain loop): the unit cell's PMOS pair entered at the wrong length in the schematic that the model fits, by model_agreement (1.08 dB), and the delay resistor returned to vss in the layout and the schematic by off_current (13.4 uA). doc/design_notes.rst gives the shorter benches at the four crossings of supply, temperature and passives on the extracted macro, and a 300-sample gain run at tt on the extracted macro.
 
 ## Drawn blocks and the macro
 
-Every block is drawn by a Magic script in layout/ from the kit's device generators (the scripts share their grid, via and read-back helpers in layout/common.tcl), and layout/napdb.tcl places the three blocks, joins them, puts the twelve pins on metal at the macro's edge and writes the macro's GDS and LEF with Magic's own writer. Each block has a configuration of its own, and `make signoff` runs all five inside `bash .ci/run`; on a clean clone of commit a6910de each ended SIGNOFF PASS:
+Every block is drawn by a Magic script in layout/ from the kit's device generators (the scripts share their grid, via and read-back helpers in layout/common.tcl), and layout/napdb.tcl places the three blocks, joins them, puts the twelve pins on metal at the macro's edge and writes the macro's GDS and LEF with Magic's own writer. Each block has a configuration of its own, and `make signoff` runs all five inside `bash .ci/run`. On a clean clone of commit 6a6a558 the four drawn-block configurations ended SIGNOFF PASS, and signoff/napdb.toml SIGNOFF OPEN with the detector's ripple row as its only open item:
 
 | Configuration | Extracts | Row | Result | Area |
 |---|---|---|---|---|
@@ -96,9 +96,39 @@ The bandwidth row holds with the full 2 pF per input leg. With 2 pF per leg the 
 
 Drive inp and inn from a source that sets no common mode, such as a passive mixer or a balun, with at most 2 pF to ground on each leg. The inputs bias themselves through Rf at V_cm. A source that forces a common mode pulls current through Rf, and coupling capacitors of the size that the IF needs make wake-up slow. The input resistance is about 2 kohm per side at code 15, so the gain is quoted from the source EMF of a 200 ohm differential source.
 
-## AGC logic
+## Level detector and gain loop
 
-rtl/napdb_agc.sv is the gain control logic that steps the macro's gain code from the hi and lo decisions of a detector on its outputs. It is synthesisable SystemVerilog on a 20 MHz clock. The loop closed on the macro and the level detector (napdb_rssi) on transistors is described in doc/design_notes.rst (AGC loop).
+A level detector beside the amplifier's outputs tells a small logic block whether the output is above or below a window, and the logic steps the gain code until it is inside. The settled code is the coarse signal strength, about 1.3 dB a step, and the detector's voltage on the rssi pin is the fine part. The detector is a macro of its own (cells/napdb_rssi.spice) that abuts the amplifier's output edge, and the logic (rtl/napdb_agc.sv) is synthesisable SystemVerilog on a 20 MHz clock, so the amplifier macro and its sign-off do not change. This is a first cut: every figure below is at tt, the detector is simulated from its schematic, and the logic has not been through the OpenROAD flow yet (signoff/pending lists what is open).
+
+```
+ inp/inn --> napdb --> outp/outn --------------> ADC
+              ^ g0..g3        |
+              |               v
+              |          napdb_rssi <-- clk, en, 10 uA
+              |            |     |
+              |           hi    lo    rssi (analog)
+              |            v     v
+        code[3:0] <---- napdb_agc <-- clk, rst_n, en, agc_en, code_in
+                           |
+                   settled, over, under
+```
+
+### napdb_rssi
+
+A preamplifier of gain 7.6 (an nfet_01v8 pair with res_high_po loads) drives two source followers into a 2 pF hold capacitor with a 1 uA bleed, which is a full-wave peak detector. Two half-size replica followers sit on taps at the preamplifier's common mode, each raised by a threshold current into res_high_po (five units of 0.5 uA for the upper threshold and three for the lower), so each replica carries the detector's rest level plus its threshold and the ratio of currents sets the window. Two clocked comparators with PMOS inputs compare the hold node with the replicas on every rising clock edge, and set-reset latches hold hi and lo for the whole period. doc/design_notes.rst (RSSI detector) gives the sizes and the hand calculation of the offset.
+
+| Pin | Direction | Description |
+|---|---|---|
+| outp, outn | input | The amplifier's outputs, 145.8 fF per side at tt |
+| clk | input | 20 MHz clock, CMOS levels on vdd. The comparators decide on its rising edge |
+| en | input | High: active. Low: the clock stops inside, the block is off, the hold capacitor and replicas are tied to vss, and hi and lo are low |
+| ibias | input | Reference current of 10 uA sunk into the pin |
+| hi | output | High while the detector is above the upper threshold (98.4 mV peak differential for a sine at tt) |
+| lo | output | High while the detector is below the lower threshold (63.1 mV for a sine at tt) |
+| rssi | output | The hold node, for a high-impedance ADC input (50 fF in the benches) |
+| vdd, vss | supply | 1.62 V to 1.98 V |
+
+### napdb_agc
 
 | Port | Direction | Description |
 |---|---|---|
@@ -117,11 +147,35 @@ While the loop runs, hi and lo are read on every clock, and an update is 8 clock
 
 While en is low the code is frozen, and the update count, settled, over and under are cleared. The first two updates of the loop after en rises make no step and set no flag, so that the detector's wake-up is ignored. en high at reset release counts as en rising, and if agc_en is low when en rises, the two updates are the first two after agc_en rises. agc_en low clears the update count and the flags, and the code follows code_in even while en is low. When agc_en rises, the loop starts from the code it holds.
 
-The comparators decide on a clock edge and the logic reads each decision at the next one, so the first clock of an update still reads the code before the last step. Coming from above, the loop therefore steps once more than the window needs, which the window of 3.5 dB or more absorbs. In the testbench a sine that gives 87 mV at code 10 settles from code 15 at code 9, at 75 mV.
+The comparators decide on a clock edge and the logic reads each decision at the next one, so the first clock of an update still reads the code before the last step. Coming from above, the loop therefore steps once more than the window needs, which the window of 3.5 dB or more absorbs. In the logic's testbench a sine that gives 87 mV at code 10 settles from code 15 at code 9, at 75 mV.
 
-benches/agc_tb.sv checks every rule above against a behavioural model of the detector (benches/agc_detector.sv: the output envelope at 1.28 dB a step, 20 ns attack, 100 ns bleed, a window of 100 mV and 63 mV), with a sine and a two-tone envelope from both ends of the range and inputs beyond both ends. benches/agc_reset_tb.sv resets the logic from unknown and random inputs and counts unknown output bits. Both are command benches of signoff/napdb.toml, run by benches/icarus.sh in Icarus, with the rows agc_failures and agc_reset_unknown at tt. On commit 7ca37e1, `signoff sim signoff/napdb.toml agc --corner tt` gave failures = 0 in 141 checks and `signoff sim signoff/napdb.toml agc_reset --corner tt` gave unknown = 0 in 2817 samples. The fault tests/faults/agc_hi_last_clock.patch steps down only on hi at the last clock of an update, and the testbench fails 18 of its checks on a patched copy.
+### Figures
 
-`make rtl` compiles the logic with its d_cosim wrapper, benches/napdb_agc_cosim.sv, into build/rtl/napdb_agc_cosim.vvp for the loop benches. The wrapper packs the ports into `in[9:0]` (clk, rst_n, en, agc_en, hi, lo, then code_in[3:0] from bit 6) and `out[6:0]` (code[3:0], settled, over, under). d_cosim lists a vector's bits from the highest, so an instance's inputs run from code_in[3] to clk and its outputs from under to code[0].
+Each row below is the project's own and is judged at tt alone in signoff/napdb.toml. The figures come from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit 6a6a558. The loop benches simulate the extracted macro, the detector from its schematic and the logic in Icarus through d_cosim.
+
+| Row | Limit | Result | Bench and stimulus |
+|---|---|---|---|
+| loop_settle | at most 17 updates | 16.15 updates, at code 10 after ten steps, output 72.1 mV peak | loop: 19 and 21 MHz two-tone from reset, ten codes up |
+| loop_steps | no step after settled | 0 | loop |
+| loop_sine_settle | at most 17 updates | 10.15 updates, at code 4 | loop_sine: 20 MHz tone from reset |
+| loop_sine_step_settle | at most 17 updates | 12.40 updates, at code 12 | loop_sine: the tone 10 dB down part-way |
+| loop_sine_steps | no step after settled | 0 | loop_sine |
+| loop_wake_code | no code change | 0, code 8 kept | loop_wake: settled, en low for 2 us |
+| loop_wake_time | at most 250 ns | 54.3 ns | loop_wake: en rising to the gain within 0.2 dB |
+| rssi_window | 3.5 to 5 dB | 3.86 dB (98.4 and 63.1 mV) | rssi: thresholds for a 20 MHz sine |
+| rssi_centre | 63.6 to 100.7 mV | 78.8 mV | rssi |
+| rssi_ripple | at most 0.5 dB | 0.90 dB, not met (signoff/pending) | rssi: 10 MHz tone near the centre |
+| rssi_step | at most 300 ns | 270 ns | rssi: a 1.28 dB step down |
+| rssi_load | at most 150 fF | 145.8 fF | rssi: AC at 20 MHz |
+| rssi_power | at most 0.5 mW | 0.125 mW | rssi: en high, clock running |
+| rssi_off | at most 0.2 uA | 0.0033 uA | rssi: en low, clock running |
+| rssi_bandwidth | at least 200 MHz | 268.6 MHz | rssi_bw: the macro at code 15 with the detector on its outputs |
+| agc_failures | no failed check | 0 of 141 checks | agc: the logic around a behavioural detector in Icarus |
+| agc_reset_unknown | no unknown output bit | 0 of 2817 samples | agc_reset: reset from unknown and random inputs |
+
+The two-tone reaches the detector's thresholds at a peak 0.6 dB above a sine's (105.6 and 67.7 mV). The detector costs the amplifier 3.3 % of its bandwidth at code 15, from 277.8 to 268.6 MHz at tt (rssi_bw). The ripple row is not met, and its nine recorded attempts are in doc/design_notes.rst (RSSI detector). Two planted faults guard these blocks: the logic stepping down on hi at the last clock of an update only (tests/faults/agc_hi_last_clock.patch, caught by agc_failures) and a threshold unit of the detector on the wrong tap (tests/faults/rssi_threshold_unit.patch, caught by rssi_window).
+
+`make rtl` compiles the logic with its d_cosim wrapper, benches/napdb_agc_cosim.sv, into build/rtl/napdb_agc_cosim.vvp for the loop benches. The wrapper packs the ports into `in[9:0]` (clk, rst_n, en, agc_en, hi, lo, then code_in[3:0] from bit 6) and `out[6:0]` (code[3:0], settled, over, under). d_cosim lists a vector's bits from the highest, so an instance's inputs run from code_in[3] to clk and its outputs from under to code[0]. benches/agc_logic.spice holds that instance with its bridges for the three loop decks.
 
 ## Using it
 
