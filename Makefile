@@ -5,6 +5,7 @@ CORNER   ?= tt
 VDD      ?= 1.8
 TEMP     ?= 27
 CODE     ?= 15
+IBIAS    ?= 20
 PYTHON   ?= python3
 LOOPS    := loop loop_sine loop_wake
 BENCHES  := cell gain ac twotone noise wake rewake function startup $(LOOPS)
@@ -19,7 +20,8 @@ RES ?= $(RES_$(CORNER))
 CAP ?= $(RES)
 
 SIM_CONFIG := build/sim/$(CORNER)_$(RES)_$(CAP).toml
-SIM = signoff sim $(SIM_CONFIG) $(1) --corner at_$(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
+# IBIAS is the reference current in uA, 20 as in sign-off or lower for a low-power run.
+SIM = signoff sim $(SIM_CONFIG) $(1) --corner at_$(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at ibias=$(IBIAS)u --samples 0
 
 .PHONY: all sim test pytest signoff $(BENCHES) layout png drc lvs pex model swing datasheet clean rtl
 

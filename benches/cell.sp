@@ -4,7 +4,8 @@ napdb unit cell design bench
 * supplies and reference
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 20u
+.param ibias=20u
+iref vref ibias {ibias}
 xmirror ibias vbn vdd 0 napdb_mirror
 
 * load-mode cell, self-biased

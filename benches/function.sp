@@ -2,10 +2,7 @@ napdb whole circuit stepped through codes 0 to 15
 .include cells/napdb.spice
 
 * supply and reference
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vref ref 0 {vdd}
-iref ref ibias 20u
+.include benches/supply.spice
 
 * floating source at 20 MHz, 100 ohm per leg
 vemf sp sn dc 0 sin(0 10m 20meg)

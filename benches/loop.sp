@@ -10,10 +10,7 @@ napdb closed gain loop from reset on a two-tone
 .param stop_us=7.8
 
 * supply and references
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vref ref 0 {vdd}
-iref ref ibias 20u
+.include benches/supply.spice
 iref_rssi ref rbias 10u
 
 * floating two-tone source, 100 ohm per leg

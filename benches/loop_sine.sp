@@ -11,10 +11,7 @@ napdb closed gain loop from reset on a tone stepped 10 dB down
 .param stop_us=10.4
 
 * supply and references
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vref ref 0 {vdd}
-iref ref ibias 20u
+.include benches/supply.spice
 iref_rssi ref rbias 10u
 
 * floating source, 100 ohm per leg, its level stepped in 1 ns

@@ -12,10 +12,7 @@ napdb closed gain loop through a power-down
 .param stop_us=6.8
 
 * supply and references
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vref ref 0 {vdd}
-iref ref ibias 20u
+.include benches/supply.spice
 iref_rssi ref rbias 10u
 
 * floating source, 100 ohm per leg

@@ -2,10 +2,7 @@ napdb macro bandwidth at code 15
 .include cells/napdb.spice
 
 * supply and reference
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vref ref 0 {vdd}
-iref ref ibias 20u
+.include benches/supply.spice
 
 * floating source, 100 ohm per leg
 vemf sp sn dc 0 ac 1
@@ -13,15 +10,9 @@ rsp sp inp 100
 rsn sn inn 100
 
 * gain pins high for code 15, enable high
-eg0 g0s 0 vdd 0 1
-eg1 g1s 0 vdd 0 1
-eg2 g2s 0 vdd 0 1
-eg3 g3s 0 vdd 0 1
+.param code=15
+.include benches/code.spice
 een ens 0 vdd 0 1
-rg0 g0s g0 1k
-rg1 g1s g1 1k
-rg2 g2s g2 1k
-rg3 g3s g3 1k
 ren ens en 1k
 
 xdut inp inn outp outn g0 g1 g2 g3 en ibias vdd vss napdb

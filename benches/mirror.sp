@@ -3,10 +3,7 @@ napdb tail mirror matching
 .include cells/napdb_cell.spice
 
 * supply and reference
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vref ref 0 {vdd}
-iref ref ibias 20u
+.include benches/supply.spice
 
 xdut ibias vbn vdd vss napdb_mirror
 

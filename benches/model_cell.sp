@@ -7,7 +7,8 @@ napdb unit cell fits for the model
 * supplies and reference, as in the gain bench
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-iref vref ibias 20u
+.param ibias=20u
+iref vref ibias {ibias}
 xmirror ibias vbn vdd 0 napdb_mirror
 
 * load-mode cell, self-biased, which sets V_cm

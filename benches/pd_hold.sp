@@ -9,7 +9,8 @@ vgnd vss 0 0
 * gates (13 pF, from the same AC run as the loads below), so that the kick
 * device sees the bias and load it has in the macro
 vref ref 0 {vdd}
-iref ref nbias 20u
+.param ibias=20u
+iref ref nbias {ibias}
 xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=1.5 ad=3.05 as=3.05 pd=21.58 ps=21.58
 rfil nbias vbn 3.5k
 cvbn vbn 0 13p

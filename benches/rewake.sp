@@ -2,10 +2,7 @@ napdb wake-up after short off times, codes 0 and 15
 .include cells/napdb.spice
 
 * supply and reference
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vref ref 0 {vdd}
-iref ref ibias 20u
+.include benches/supply.spice
 
 * floating source at 50 MHz, 100 ohm per leg, 2 pF per leg to ground
 vemf sp sn dc 0 sin(0 10m 50meg)
@@ -15,14 +12,8 @@ cinp inp 0 2p
 cinn inn 0 2p
 
 * gain pins from the supply
-eg0 g0s 0 vdd 0 0
-eg1 g1s 0 vdd 0 0
-eg2 g2s 0 vdd 0 0
-eg3 g3s 0 vdd 0 0
-rg0 g0s g0 1k
-rg1 g1s g1 1k
-rg2 g2s g2 1k
-rg3 g3s g3 1k
+.param code=0
+.include benches/code.spice
 
 * Enable starts high, so that the operating point is the settled active state, and is
 * then taken low for 20, 45, 70 and 150 ns, each followed by 500 ns on. Edges are 200 ps.

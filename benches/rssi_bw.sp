@@ -3,11 +3,8 @@ napdb bandwidth at code 15 with and without the level detector on its outputs
 .include cells/napdb_rssi.spice
 
 * supply and references
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vref ref 0 {vdd}
-iref ref ibias 20u
-iref2 ref ibias2 20u
+.include benches/supply.spice
+iref2 ref ibias2 {ibias}
 irssi ref ibias_rssi 10u
 
 * floating sources, 100 ohm per leg

@@ -1,11 +1,12 @@
 napdb start-up from a supply ramp, codes 0 and 15
 .include cells/napdb.spice
 
-* supply and reference ramp from 0 in 1 us
+* supply and reference ramp from 0 in 1 us, ibias set with --at
 vsup vdd 0 pwl(0 0 1u {vdd})
 vgnd vss 0 0
 vref ref 0 pwl(0 0 1u {vdd})
-iref ref ibias pwl(0 0 1u 20u)
+.param ibias=20u
+iref ref ibias pwl(0 0 1u {ibias})
 
 * floating source at 50 MHz, 100 ohm per leg, 2 pF per leg to ground
 vemf sp sn dc 0 sin(0 10m 50meg)
@@ -15,15 +16,9 @@ cinp inp 0 2p
 cinn inn 0 2p
 
 * Gain pins and enable follow the supply, so that no pin rises above it.
-eg0 g0s 0 vdd 0 0
-eg1 g1s 0 vdd 0 0
-eg2 g2s 0 vdd 0 0
-eg3 g3s 0 vdd 0 0
+.param code=0
+.include benches/code.spice
 een ens 0 vdd 0 1
-rg0 g0s g0 1k
-rg1 g1s g1 1k
-rg2 g2s g2 1k
-rg3 g3s g3 1k
 ren ens en 1k
 
 xdut inp inn outp outn g0 g1 g2 g3 en ibias vdd vss napdb

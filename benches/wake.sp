@@ -2,10 +2,7 @@ napdb wake-up from enable, codes 0 and 15
 .include cells/napdb.spice
 
 * supply and reference
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vref ref 0 {vdd}
-iref ref ibias 20u
+.include benches/supply.spice
 
 * floating source at 50 MHz, 100 ohm per leg, 2 pF per leg to ground
 vemf sp sn dc 0 sin(0 10m 50meg)
@@ -15,15 +12,9 @@ cinp inp 0 2p
 cinn inn 0 2p
 
 * gain pins from the supply, enable low for 2 us
-eg0 g0s 0 vdd 0 0
-eg1 g1s 0 vdd 0 0
-eg2 g2s 0 vdd 0 0
-eg3 g3s 0 vdd 0 0
+.param code=0
+.include benches/code.spice
 ven ens 0 pulse(0 {vdd} 2u 200p 200p 10u 20u)
-rg0 g0s g0 1k
-rg1 g1s g1 1k
-rg2 g2s g2 1k
-rg3 g3s g3 1k
 ren ens en 1k
 
 xdut inp inn outp outn g0 g1 g2 g3 en ibias vdd vss napdb
