@@ -23,7 +23,7 @@ SIM_CONFIG := build/sim/$(CORNER)_$(RES)_$(CAP).toml
 # IBIAS is the reference current in uA, 20 as in sign-off or lower for a low-power run.
 SIM = signoff sim $(SIM_CONFIG) $(1) --corner at_$(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at ibias=$(IBIAS)u --samples 0
 
-.PHONY: all sim test pytest signoff $(BENCHES) layout png drc lvs pex model swing datasheet clean rtl
+.PHONY: all sim test pytest signoff $(BENCHES) layout png drc lvs pex model swing lowpower datasheet clean rtl
 
 all: test
 
@@ -103,6 +103,10 @@ model: layout
 # output swing and IM3 against tone frequency on transistors, into build/swing
 swing: layout
 	$(PYTHON) -m napdb.swing $(if $(REUSE),--reuse) $(if $(JOBS),--jobs $(JOBS))
+
+# lowest reference current at which every binding row but the bandwidth holds, into build/lowpower
+lowpower: layout
+	$(PYTHON) -m napdb.lowpower $(if $(STEPS),--steps $(STEPS)) $(if $(REUSE),--reuse) $(if $(JOBS),--jobs $(JOBS))
 
 # datasheet from a sign-off run, the model's results and the swing results
 RUN           ?= build/signoff/napdb
