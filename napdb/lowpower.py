@@ -28,7 +28,7 @@ TRADED = ("bandwidth",)
 # figures for the datasheet's table, each the worst of its row over the corners
 TABLE_ROWS = ("power", "bandwidth", "noise", "gain_error", "im3", "wake")
 
-ROW_LINE = re.compile(r"^row (\w+), (met|missed)(?: \(stretch\))?: (\S+) (\S*) ?\((.*?)\) at ([^;]+);", re.MULTILINE)
+ROW_LINE = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) (\S*) ?\((.*?)\) at ([^;\n]+)", re.MULTILINE)
 
 
 def binding_rows(limits=LIMITS):

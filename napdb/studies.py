@@ -122,7 +122,7 @@ def simulate(name, arguments, reuse, jobs=JOBS, rows_may_miss=False, config=CONF
     if done.returncode == 1 and rows_may_miss:
         text = (runs / f"{name}.log").read_text(errors="replace")
         if re.search(r"^row \S+, missed", text, re.MULTILINE) and not re.search(
-                r"not measured|gave no value|exited with|error", text, re.IGNORECASE):
+                r"not measured|gave no value|exited with|\berror\b", text, re.IGNORECASE):
             print(f"  {name}: rows missed at levels they do not judge; every run printed its figures", flush=True)
             stamp.write_text(" ".join(command) + "\n")
             return folder

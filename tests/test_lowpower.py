@@ -18,10 +18,17 @@ def _rows():
 
 def test_rows_are_read_with_value_and_place():
     rows = _rows()
-    assert set(rows) == {"gain_error", "gain_span", "bandwidth", "noise", "startup"}
+    assert set(rows) == {"gain_error", "gain_span", "bandwidth", "noise", "startup", "model_agreement", "power"}
     assert rows["gain_error"] == {"status": "met", "value": 0.474628, "unit": "dB", "limit": "at most 0.5",
                                   "where": "ff_hot ibias=7.5u"}
     assert rows["bandwidth"]["status"] == "missed"
+
+
+def test_rows_at_one_corner_and_on_the_schematic_are_read():
+    rows = _rows()
+    assert rows["power"]["where"] == "tt ibias=7.5u"
+    assert rows["model_agreement"]["status"] == "met"
+    assert rows["model_agreement"]["value"] == 0.01140298
 
 
 def test_a_traded_bandwidth_does_not_fail_the_step():
