@@ -39,11 +39,14 @@ FAILURES = re.compile(r"^\s*(error|fatal)\b|singular matrix|timestep too small|g
 NGSPICE_TIMEOUT_S = 1800
 
 
+PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.MULTILINE | re.IGNORECASE)
+
+
 class BenchError(RuntimeError):
     """A simulation of the model bench failed."""
 
 
-def compose(deck, header, netlist):
+def compose(deck, header, netlist, params=()):
     """The deck with the sign-off header and netlist, and no own copy of a listed block.
 
     Relative includes of blocks that are not listed (the schematic mirror) are made
@@ -53,7 +56,15 @@ def compose(deck, header, netlist):
     if not lines:
         raise BenchError(f"{deck} is empty")
     out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
+    body = lines[1:]
+
+    # Repeat the header's parameters last, because ngspice keeps the last .param
+    # of a name and the deck's includes set their own defaults (ibias=20u).
+    ends = [index for index, line in enumerate(body) if re.match(r"\s*\.end\s*$", line, re.IGNORECASE)]
+    cut = ends[-1] if ends else len(body)
+    body = body[:cut] + list(params) + body[cut:]
+
+    for line in body:
         found = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if found:
             target = Path(found.group(1))
@@ -65,10 +76,20 @@ def compose(deck, header, netlist):
     return "\n".join(out) + "\n"
 
 
+def overrides(deck, header):
+    """The header's .param lines for names that the deck or its bench includes also set."""
+    texts = [Path(deck).read_text()]
+    for target in re.findall(r"^\s*\.include\s+(benches/\S+)\s*$", texts[0], re.MULTILINE | re.IGNORECASE):
+        texts.append((ROOT / target).read_text())
+    own = {name.lower() for text in texts for name in PARAM.findall(text)}
+    return [line for line in Path(header).read_text().splitlines()
+            if (found := PARAM.match(line)) and found.group(1).lower() in own]
+
+
 def run_deck(name, deck, folder, header, netlist):
     """Run one composed deck with ngspice in folder; fail on any sign of a failed simulation."""
     path = Path(folder) / f"{name}.sp"
-    path.write_text(compose(deck, header, netlist))
+    path.write_text(compose(deck, header, netlist, overrides(deck, header)))
     log = Path(folder) / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,

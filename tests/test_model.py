@@ -178,6 +178,13 @@ def test_the_composed_deck_drops_the_listed_blocks_and_keeps_the_rest(tmp_path):
     assert "cells/napdb.spice" not in "\n".join(text)
 
 
+def test_the_header_parameters_come_last_before_the_end(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param ibias=20u\nv1 a 0 1\n.end\n")
+    text = modelbench.compose(deck, "/h.spice", "/n.spice", [".param ibias=7.5u"]).splitlines()
+    assert text[-2:] == [".param ibias=7.5u", ".end"]
+
+
 def test_a_failed_simulation_fails_the_bench(tmp_path):
     deck = tmp_path / "bad.sp"
     deck.write_text("bad deck\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
