@@ -883,6 +883,65 @@ of the 300 samples is 0.379 dB (sample 239), the span stays between 19.83
 and 20.04 dB, and the per-code gain sigma is 0.027 to 0.035 dB. The
 20-sample row of the sign-off run gives 0.039 dB.
 
+Low-power setting
+-----------------
+
+The tails carry five times ibias, so a smaller reference trades bandwidth
+for power. Every amplifier bench takes ibias as a parameter from
+``benches/supply.spice`` (20 uA unless ``--at ibias=...`` or ``make BENCH
+IBIAS=...`` sets it), and ``make lowpower`` walks the reference down in
+steps of at most 2.5 uA. At each step it runs the benches of every binding
+row of ``signoff/napdb.limits.toml`` at every corner, with their mismatch
+samples, and takes each row's verdict from signoff's own output. The
+bandwidth is the one binding row allowed to miss. The walk stops at the
+first step at which another binding row misses.
+
+Single-bench runs at ss_cold, ss_hot and ff_hot on commit 21ff746 (gain, ac
+and noise at 5 and 10 uA, then wake, start-up and two-tone at 5 and
+7.5 uA) put the limit near 5 uA, where start-up took 1116 to 1224 ns. The
+recorded run therefore started at 7.5 uA:
+``make lowpower STEPS="7.5 5" JOBS=3``. The 7.5 uA step ran on commit
+60f5604 in 25.7 minutes, and the 5 uA step on commit d1ec268 in
+28.3 minutes. Steps from 10 to 17.5 uA were not run in full.
+
+=================================== ============== ============== ==========
+Row (worst over the corners)        7.5 uA         5 uA           Limit
+=================================== ============== ============== ==========
+power, tt (mW)                      1.85           1.24           6.5
+bandwidth at code 15 (MHz)          175.5 ss_hot   140.8 ss_hot   200
+noise, ss_hot (nV/rtHz)             3.39           3.77           6
+gain error (dB)                     0.440 ff_hot   0.475 ff_hot   0.5
+gain error, 20 samples at tt (dB)   0.385          0.409          0.5
+span (dB)                           19.01 ff_hot   18.70 ff_hot   18
+IM3, code 15 (dBc)                  -51.2 ss_cold  -50.4 ss_cold  -40
+wake-up (ns)                        78.3 ss_cold   205.9 ff_hot   250
+start-up (ns)                       888.8 ss_cold  1224 ss_cold   1000
+=================================== ============== ============== ==========
+
+The lowest setting is 7.5 uA: 1.85 mW at tt against 4.84 mW at 20 uA, with
+175.5 MHz at ss_hot. At 5 uA start-up misses at every corner (1116 to
+1224 ns), and the project's own row gain_error_mismatch_corners reaches
+0.504 dB at ff_hot. The stretch row step_sigma misses at both steps
+(0.060 and 0.067 dB). The model_agreement figures of this run are the
+20 uA ones, because the model bench did not pass the parameter on (see
+Design failures below). After the fix, ``signoff sim signoff/napdb.toml
+model --corner ff_hot --at ibias=7.5u`` on commit de2e8ee gave
+0.0150 dB at ff_hot. The other three corners were not rerun. The datasheet
+does not carry this setting yet.
+
+Two failures were met while building the search:
+
+- The search's first 7.5 uA run was refused although every run printed
+  its figures. The check in ``napdb/studies.py`` took any line with the
+  word error for a failed simulation, and the row gain_error has it. Fix:
+  the word must stand alone. The finished run was then kept by
+  ``REUSE=1`` rather than simulated again.
+- The model bench gave the same figures at 7.5, 5 and 20 uA. Its decks
+  include the header that carries ``.param ibias=7.5u`` first, then
+  ``benches/supply.spice`` with its default, and ngspice keeps the last
+  ``.param`` of a name. Fix: the bench repeats, before ``.end``, every
+  header parameter that the deck or its bench includes also set.
+
 RSSI detector
 -------------
 

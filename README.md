@@ -19,7 +19,7 @@ napdb is a fully differential variable-gain amplifier macro for the IF path of a
 
 ## Results
 
-Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit 6a6a558 (the whole CI took 20.8 minutes; earlier clean-clone runs on commits a6910de, 6cfb86a and 90ffd09 gave the same figures for these rows). That run ends SIGNOFF OPEN, because the level detector's ripple row stands in signoff/pending (Level detector and gain loop, below). Every row of this table is met. Each is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the whole macro, the gain array, the tail mirror and the power-down block, from its flat extraction with capacitance only, so every row below is met on the extracted macro except model_agreement, whose unit-cell fits are taken from the cell's schematic on purpose and compared with the extracted macro. Mismatch rows take 20 fixed-seed samples at each corner they name. Only model_agreement involves the model, which it compares with the transistors.
+Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit de2e8ee (the whole CI took 20.5 minutes; earlier clean-clone runs on commits 6a6a558, a6910de, 6cfb86a and 90ffd09 gave the same figures for these rows). That run ends SIGNOFF OPEN, because the level detector's ripple row stands in signoff/pending (Level detector and gain loop, below). Every row of this table is met. Each is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the whole macro, the gain array, the tail mirror and the power-down block, from its flat extraction with capacitance only, so every row below is met on the extracted macro except model_agreement, whose unit-cell fits are taken from the cell's schematic on purpose and compared with the extracted macro. Mismatch rows take 20 fixed-seed samples at each corner they name. Only model_agreement involves the model, which it compares with the transistors.
 
 | Row | Specification | Result | Worst corner | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The gain runs from -9.80 dB at code 0 to +10.14 dB at code 15 at tt, from the so
 
 ## Drawn blocks and the macro
 
-Every block is drawn by a Magic script in layout/ from the kit's device generators (the scripts share their grid, via and read-back helpers in layout/common.tcl), and layout/napdb.tcl places the three blocks, joins them, puts the twelve pins on metal at the macro's edge and writes the macro's GDS and LEF with Magic's own writer. Each block has a configuration of its own, and `make signoff` runs all five inside `bash .ci/run`. On a clean clone of commit 6a6a558 the four drawn-block configurations ended SIGNOFF PASS, and signoff/napdb.toml SIGNOFF OPEN with the detector's ripple row as its only open item:
+Every block is drawn by a Magic script in layout/ from the kit's device generators (the scripts share their grid, via and read-back helpers in layout/common.tcl), and layout/napdb.tcl places the three blocks, joins them, puts the twelve pins on metal at the macro's edge and writes the macro's GDS and LEF with Magic's own writer. Each block has a configuration of its own, and `make signoff` runs all five inside `bash .ci/run`. On a clean clone of commit de2e8ee (and of 6a6a558 before it, with the same figures) the four drawn-block configurations ended SIGNOFF PASS, and signoff/napdb.toml SIGNOFF OPEN with the detector's ripple row as its only open item:
 
 | Configuration | Extracts | Row | Result | Area |
 |---|---|---|---|---|
@@ -151,7 +151,7 @@ The comparators decide on a clock edge and the logic reads each decision at the 
 
 ### Figures
 
-Each row below is the project's own and is judged at tt alone in signoff/napdb.toml. The figures come from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit 6a6a558. The loop benches simulate the extracted macro, the detector from its schematic and the logic in Icarus through d_cosim.
+Each row below is the project's own and is judged at tt alone in signoff/napdb.toml. The figures come from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit de2e8ee, which gave the same figures as the earlier clean clone of 6a6a558. The loop benches simulate the extracted macro, the detector from its schematic and the logic in Icarus through d_cosim.
 
 | Row | Limit | Result | Bench and stimulus |
 |---|---|---|---|
@@ -201,7 +201,7 @@ Run the tests and the whole sign-off of every configuration, as CI does (`.ci/ru
 make test
 ```
 
-`make gain`, `make ac`, `make noise`, `make wake`, `make rewake`, `make function`, `make startup` and `make cell` run one bench at the corner given by CORNER, VDD and TEMP (tt, 1.8 V, 27 C by default). `make twotone CODE=15` runs the two-tone test at one code. Its tones are 15 mV per tone at the pins, and `signoff sim signoff/napdb.toml twotone --at tone_mv=5` sets another level. RES and CAP choose the passives' corner (high at ss, low at ff and typical otherwise by default).
+`make gain`, `make ac`, `make noise`, `make wake`, `make rewake`, `make function`, `make startup` and `make cell` run one bench at the corner given by CORNER, VDD and TEMP (tt, 1.8 V, 27 C by default). `make twotone CODE=15` runs the two-tone test at one code. Its tones are 15 mV per tone at the pins, and `signoff sim signoff/napdb.toml twotone --at tone_mv=5` sets another level. RES and CAP choose the passives' corner (high at ss, low at ff and typical otherwise by default). IBIAS sets the reference current in uA (20 by default, as in sign-off), for example `make wake IBIAS=7.5`.
 
 `make loop`, `make loop_sine` and `make loop_wake` run the closed gain loop at that corner: the extracted macro, the level detector on transistors and the AGC logic in Icarus through d_cosim, built first by `make rtl`. Each run takes 3 to 5 CPU minutes on a quiet machine and more under load, and doc/design_notes.rst (AGC loop) gives the levels and the figures.
 
@@ -216,6 +216,7 @@ make test
 | `make png` | Draws doc/napdb_array.png and doc/napdb.png from the GDS with the klayout module under PYTHON_EXE |
 | `make model` | Runs the model's long studies at the four corners (napdb/studies.py) into build/model/results.json, and writes doc/model/studies.md with its plots. It simulates afresh with three simulations at once (`JOBS=N` for more), unless you give `REUSE=1`, which keeps a finished simulation of the same command in build/model/runs. It exits non-zero when a step failed, and lists where the model misses the transistors (its IM3, by more than 3 dB) without failing |
 | `make swing` | Sweeps the two-tone and a single tone on transistors, with the whole macro extracted, at codes 0 and 15 at the four corners, and IM3 against tone frequency from 1 to 100 MHz at tt and ss_cold (napdb/swing.py), into build/swing/results.json. It gives the output level per tone at -40 and -50 dBc IM3, the output 1 dB compression point and the lowest IF at which -50 dBc holds. Three simulations run at once unless `JOBS=N` is given, and `REUSE=1` keeps finished simulations |
+| `make lowpower` | Walks the reference current down (`STEPS="7.5 5"`, at most 2.5 uA apart) and runs the benches of every binding row at every corner at each step, into build/lowpower/results.json. It stops at the first step at which a binding row other than the bandwidth misses, and prints the lowest setting held. The recorded run gives 7.5 uA: 1.85 mW at tt and 175.5 MHz at ss_hot (doc/design_notes.rst, Low-power setting) |
 | `make rtl` | Compiles the AGC logic with its d_cosim wrapper into build/rtl/napdb_agc_cosim.vvp |
 | `make datasheet` | Writes doc/datasheet.md and its plots in doc/datasheet/ from the sign-off run in build/signoff/napdb (or `RUN=folder`), build/model/results.json, build/swing/results.json and the macro's LEF (for the size and pin table), and fails if any of them is missing |
 
