@@ -5,7 +5,8 @@ The plan was reviewed before design work by working concrete cases through
 it at the worst corners, and the findings below were fixed in the plan. Two
 more cases (C1 and C2) came from a second reading of the plan and the
 specification, R8 to R14 from a review of the first cut, and D1 and D2 are
-the two findings of that review that were left to the datasheet. R15 to R20
+the two findings of that review that were left to the datasheet, and D3 one
+found later in the documents. R15 to R20
 came from a review of the drawn array, the model and the datasheet, which
 measured R15 and R20 with its own runs. E1 to E5 came from a review of the
 level detector and the AGC loop before they were designed, and their runs
@@ -382,6 +383,13 @@ extraction (capacitance only).
        0.494 dB at 368 ohm and 0.542 dB at 514 ohm per leg, and the gain
        rows hold up to about 390 ohm per leg at every corner. At 1000 ohm
        the error is 0.58 to 0.66 dB and the span 16.6 to 17.4 dB.
+   * - D3
+     - Start-up without its 1 us ramp, step_sigma claimed at ss_cold,
+       headlines beyond four corners.
+     - Misleads an integrator.
+     - README and datasheet name each condition.
+     - ``make model``; doc/design_notes.rst, Crossings.
+     - 0.0570 dB at ss_cold; 65.6 ns, -57.4 dBc at a crossing.
    * - E1
      - A loop that reads hi and lo once an update hunts on a two-tone. At 19
        and 21 MHz (a 500 ns envelope) against 400 ns updates, a behavioural

@@ -470,6 +470,17 @@ def lowest_if(swing, code):
             if codes[code] is not None}
 
 
+def step_sigma_conditions(step, results, spec):
+    """The step-sigma row's conditions, with its verdict at tt on transistors and at each other corner
+    where the model's mismatch study misses the limit."""
+    verdict = "met at tt" if step.value <= spec["max"] else "not met at tt"
+    for corner in CORNERS:
+        sigma = results["corners"][corner]["mismatch"]["step_sigma_db"]
+        if corner != "tt" and sigma > spec["max"]:
+            verdict += f", not met at {corner} ({sigma:.4f} dB in the model's mismatch study)"
+    return f"{step.where}; {verdict}"
+
+
 def characteristics(run, results, swing, specs):
     """Every line of the electrical characteristics, in table order."""
     rows = run.rows
@@ -494,7 +505,8 @@ def characteristics(run, results, swing, specs):
                  limit("gain_error_mismatch_corners")),
             Line("MSB step error", "code 7 to 8 step less the fitted step", run.figure("gain", "msb_step_err_db"),
                  "dB", 3, "R"),
-            Line("Step error sigma", step.where, {"tt": step.value}, "dB", 4, "R", limit("step_sigma")),
+            Line("Step error sigma", step_sigma_conditions(step, results, specs["step_sigma"]), {"tt": step.value},
+                 "dB", 4, "R", limit("step_sigma")),
             Line("Step error sigma", f"tt, sigma of {int(transistor['samples'])} samples",
                  {"tt": float(transistor["step_sigma_db"])}, "dB", 4, "MT"),
             Line("Gain span in transient", "code ramp 0 to 15 through the pins",
@@ -546,8 +558,8 @@ def characteristics(run, results, swing, specs):
                  "ns", 1, "R", limit("rewake")),
             Line("Bias settling", "en rising to supply current within 1 %", run.figure("wake", "bias_ns"), "ns", 0,
                  "R"),
-            Line("Start-up", "supply at 90 % to gain within 0.2 dB", corner_values(rows, "startup"), "ns", 0, "R",
-                 limit("startup")),
+            Line("Start-up", "supply and reference ramped from 0 in 1 us, supply at 90 % to gain within 0.2 dB; "
+                 "a faster supply ramp takes longer", corner_values(rows, "startup"), "ns", 0, "R", limit("startup")),
         ]),
         ("Common mode", [
             Line("Output common mode V_cm", "en high, settled", settled_common_mode(run), "V", 3, "W"),

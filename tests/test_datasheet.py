@@ -145,6 +145,17 @@ def test_a_value_off_the_corners_is_read_alone():
     assert (step.where, step.value) == ("tt, sigma of 20 samples", 0.043)
 
 
+def test_step_sigma_names_each_corner_where_the_model_misses_it():
+    rows = datasheet.read_values(CASES / "values.csv")
+    step = datasheet.single_value(rows, "step_sigma")
+    specs, _ = datasheet.read_limits()
+    results = json.loads(MODEL_CASE.read_text())
+    assert datasheet.step_sigma_conditions(step, results, specs["step_sigma"]) == "tt, sigma of 20 samples; met at tt"
+    results["corners"]["ss_cold"]["mismatch"]["step_sigma_db"] = 0.057
+    assert datasheet.step_sigma_conditions(step, results, specs["step_sigma"]) == (
+        "tt, sigma of 20 samples; met at tt, not met at ss_cold (0.0570 dB in the model's mismatch study)")
+
+
 @pytest.mark.parametrize("text", ["", "row,where,value\ngain_error,tt,0.3\n",
                                   "row,where,value,unit,netlist\ngain_error,tt,abc,dB,schematic\n",
                                   "row,where,value,unit,netlist\ngain_error,tt,nan,dB,schematic\n",

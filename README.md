@@ -19,7 +19,7 @@ napdb is a fully differential variable-gain amplifier macro for the IF path of a
 
 ## Results
 
-Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit de2e8ee (the whole CI took 20.5 minutes; earlier clean-clone runs on commits 6a6a558, a6910de, 6cfb86a and 90ffd09 gave the same figures for these rows). That run ends SIGNOFF OPEN, because the level detector's ripple row stands in signoff/pending (Level detector and gain loop, below). Every row of this table is met. Each is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the whole macro, the gain array, the tail mirror and the power-down block, from its flat extraction with capacitance only, so every row below is met on the extracted macro except model_agreement, whose unit-cell fits are taken from the cell's schematic on purpose and compared with the extracted macro. Mismatch rows take 20 fixed-seed samples at each corner they name. Only model_agreement involves the model, which it compares with the transistors.
+Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit de2e8ee (the whole CI took 20.5 minutes; earlier clean-clone runs on commits 6a6a558, a6910de, 6cfb86a and 90ffd09 gave the same figures for these rows). That run ends SIGNOFF OPEN, because the level detector's ripple row stands in signoff/pending (Level detector and gain loop, below). Every row of this table is met at the corners where it is judged, and step_sigma, judged at tt, is not met at ss_cold. Each is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the whole macro, the gain array, the tail mirror and the power-down block, from its flat extraction with capacitance only, so every row below is met on the extracted macro except model_agreement, whose unit-cell fits are taken from the cell's schematic on purpose and compared with the extracted macro. Mismatch rows take 20 fixed-seed samples at each corner they name. Only model_agreement involves the model, which it compares with the transistors.
 
 | Row | Specification | Result | Worst corner | Status |
 |---|---|---|---|---|
@@ -35,10 +35,10 @@ Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/
 | function_typical | at least 18 dB, tt | 19.94 dB | tt | met on the extracted macro |
 | function_corners | at least 18 dB | 19.44 dB (19.44 to 19.94) | ff_hot | met on the extracted macro |
 | stability | at most 1 dB | 0.025 dB (0.020 to 0.025) | ss_hot | met on the extracted macro |
-| startup | at most 1000 ns | 231 ns (189 to 231) | ss_cold | met on the extracted macro |
+| startup | at most 1000 ns | 231 ns (189 to 231), supply and reference ramped from 0 in 1 us | ss_cold | met on the extracted macro; a faster supply ramp takes longer |
 | model_agreement | at most 0.1 dB | 0.011 dB (0.007 to 0.011) | ff_hot | met; model fits from the cell's schematic against the extracted macro |
 | im3_stretch | at most -50 dBc (stretch) | -62.7 dBc | ss_cold | met (stretch) on the extracted macro |
-| step_sigma | at most 0.05 dB (stretch) | 0.039 dB, sigma of 20 samples | tt | met (stretch) on the extracted macro; 0.041 dB over 300 samples in `signoff sim signoff/napdb.toml gain --corner tt --samples 300`, run by `make model` on the extracted macro |
+| step_sigma | at most 0.05 dB (stretch) | 0.039 dB, sigma of 20 samples | tt | met (stretch) at tt on the extracted macro, not met at ss_cold (0.0570 dB in the model's mismatch study, `make model`); 0.041 dB over 300 samples in `signoff sim signoff/napdb.toml gain --corner tt --samples 300`, run by `make model` on the extracted macro |
 | gain_error_mismatch_corners | at most 0.5 dB, every sample at every corner (own row) | 0.406 dB | ff_hot, sample 15 | met on the extracted macro |
 | rewake | at most 250 ns after en low for 20, 45, 70 and 150 ns (own row) | 57.7 ns (45.1 to 57.7) | ss_hot | met on the extracted macro |
 | off_isolation | at most -30 dB at 50 MHz while en is low (own row) | -38.3 dB (-42.8 to -38.3) | ss_cold | met on the extracted macro |

@@ -4,7 +4,7 @@
 
 $synthetic_notice
 
-napdb is a fully differential variable-gain amplifier macro for the IF path of a SKY130 receiver. It is placed between the downconversion mixer and the baseband ADC. Sixteen codes set a dB-linear gain from $c00_tt dB to $c15_tt dB at tt, and the bandwidth at full gain is at least $bandwidth_min MHz$macro_view. A power-down pin (en) wakes the amplifier in $wake_max ns or less. The gain is a ratio of the transconductances of 27 identical unit cells, so process and temperature move it little. Each cell is an inverter-based differential pair with adaptive biasing, which switches set up either as an input transconductor or as a diode-connected load, after "A high-linearity, low-noise, small-size programmable gain amplifier based on an inverter-based differential pair with adaptive biasing and a reconfiguration technique" (Sections II and IV).
+napdb is a fully differential variable-gain amplifier macro for the IF path of a SKY130 receiver. It is placed between the downconversion mixer and the baseband ADC. Sixteen codes set a dB-linear gain from $c00_tt dB to $c15_tt dB at tt, and the bandwidth at full gain is at least $bandwidth_min MHz$macro_view. A power-down pin (en) wakes the amplifier in $wake_max ns or less at the four corners, and more slowly at other pairs of supply and temperature in range, for example in 65.6 ns at ss, 1.98 V, -40 C with high passives (doc/design_notes.rst, Crossings). The gain is a ratio of the transconductances of 27 identical unit cells, so process and temperature move it little. Each cell is an inverter-based differential pair with adaptive biasing, which switches set up either as an input transconductor or as a diode-connected load, after "A high-linearity, low-noise, small-size programmable gain amplifier based on an inverter-based differential pair with adaptive biasing and a reconfiguration technique" (Sections II and IV).
 
 ## Block diagram
 
@@ -29,11 +29,11 @@ The gain array contains 15 switched cells in groups of 1, 2, 4 and 8 on g0 to g3
 
 - dB-linear gain over $span_min dB or more in 16 codes, within $error_max dB of its best-fit line at every corner, with no trim
 - $bandwidth_min MHz or more at code 15 into 250 fF per side
-- IM3 of $im3_max dBc or better at code 15 with two tones of 15 mV each
+- IM3 of $im3_max dBc or better at code 15 with two tones of 15 mV each, at the four corners; other pairs of supply and temperature in range are worse, for example -57.4 dBc at ss, 1.98 V, -40 C with the gain array alone extracted (doc/design_notes.rst, Crossings)
 - $swing_feature
 - $noise_max nV/rtHz input-referred noise at 10 MHz ($noise_corners)
 - $power_tt mW active at tt and $off_max uA or less powered down
-- wake-up within $wake_all_max ns of en rising, after any off time
+- wake-up within $wake_all_max ns of en rising, after any off time, at the four corners; other pairs of supply and temperature in range are slower, for example 65.7 ns at ss, 1.98 V, -40 C with high passives (doc/design_notes.rst, Crossings)
 - self-biased, DC-coupled input that needs no common-mode voltage from the source
 
 ## Pins
