@@ -474,8 +474,7 @@ def step_sigma_conditions(step, results, spec):
     """The step-sigma row's conditions, with its verdict at tt on transistors and at each other corner
     where the model's mismatch study misses the limit."""
     verdict = "met at tt" if step.value <= spec["max"] else "not met at tt"
-    for corner in CORNERS:
-        sigma = results["corners"][corner]["mismatch"]["step_sigma_db"]
+    for corner, sigma in model_values(results, "mismatch", "step_sigma_db").items():
         if corner != "tt" and sigma > spec["max"]:
             verdict += f", not met at {corner} ({sigma:.4f} dB in the model's mismatch study)"
     return f"{step.where}; {verdict}"
