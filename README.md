@@ -19,7 +19,7 @@ napdb is a fully differential variable-gain amplifier macro for the IF path of a
 
 ## Results
 
-Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit de2e8ee (the whole CI took 20.5 minutes; earlier clean-clone runs on commits 6a6a558, a6910de, 6cfb86a and 90ffd09 gave the same figures for these rows). That run ends SIGNOFF OPEN, because the level detector's ripple row stands in signoff/pending (Level detector and gain loop, below). Every row of this table is met at the corners where it is judged, and step_sigma, judged at tt, is not met at ss_cold. Each is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the whole macro, the gain array, the tail mirror and the power-down block, from its flat extraction with capacitance only, so every row below is met on the extracted macro except model_agreement, whose unit-cell fits are taken from the cell's schematic on purpose and compared with the extracted macro. Mismatch rows take 20 fixed-seed samples at each corner they name. Only model_agreement involves the model, which it compares with the transistors.
+Every figure below comes from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit 033732d (the whole CI took 19.6 minutes; earlier clean-clone runs on commits de2e8ee, 6a6a558, a6910de, 6cfb86a and 90ffd09 gave the same figures for these rows). That run ends SIGNOFF OPEN, because the level detector's ripple row stands in signoff/pending (Level detector and gain loop, below). Every row of this table is met at the corners where it is judged, and step_sigma, judged at tt, is not met at ss_cold. Each is the worst over the corners of signoff/napdb.limits.toml (tt 1.8 V 27 C, ss 1.62 V -40 C and 85 C, ff 1.98 V 85 C). Every bench simulates the whole macro, the gain array, the tail mirror and the power-down block, from its flat extraction with capacitance only, so every row below is met on the extracted macro except model_agreement, whose unit-cell fits are taken from the cell's schematic on purpose and compared with the extracted macro. Mismatch rows take 20 fixed-seed samples at each corner they name. Only model_agreement involves the model, which it compares with the transistors.
 
 | Row | Specification | Result | Worst corner | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The gain runs from -9.80 dB at code 0 to +10.14 dB at code 15 at tt, from the so
 
 ## Drawn blocks and the macro
 
-Every block is drawn by a Magic script in layout/ from the kit's device generators (the scripts share their grid, via and read-back helpers in layout/common.tcl), and layout/napdb.tcl places the three blocks, joins them, puts the twelve pins on metal at the macro's edge and writes the macro's GDS and LEF with Magic's own writer. Each block has a configuration of its own, and `make signoff` runs all five inside `bash .ci/run`. On a clean clone of commit de2e8ee (and of 6a6a558 before it, with the same figures) the four drawn-block configurations ended SIGNOFF PASS, and signoff/napdb.toml SIGNOFF OPEN with the detector's ripple row as its only open item:
+Every block is drawn by a Magic script in layout/ from the kit's device generators (the scripts share their grid, via and read-back helpers in layout/common.tcl), and layout/napdb.tcl places the three blocks, joins them, puts the twelve pins on metal at the macro's edge and writes the macro's GDS and LEF with Magic's own writer. Each block has a configuration of its own, and `make signoff` runs all five inside `bash .ci/run`. On a clean clone of commit 033732d (and of de2e8ee and 6a6a558 before it, with the same figures) the four drawn-block configurations ended SIGNOFF PASS, and signoff/napdb.toml SIGNOFF OPEN with the detector's ripple row as its only open item:
 
 | Configuration | Extracts | Row | Result | Area |
 |---|---|---|---|---|
@@ -151,7 +151,7 @@ The comparators decide on a clock edge and the logic reads each decision at the 
 
 ### Figures
 
-Each row below is the project's own and is judged at tt alone in signoff/napdb.toml. The figures come from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit de2e8ee, which gave the same figures as the earlier clean clone of 6a6a558. The loop benches simulate the extracted macro, the detector from its schematic and the logic in Icarus through d_cosim.
+Each row below is the project's own and is judged at tt alone in signoff/napdb.toml. The figures come from `signoff run signoff/napdb.toml` inside `bash .ci/run` with an empty HOME on a clean clone of commit 033732d, which gave the same figures as the earlier clean clones of de2e8ee and 6a6a558. The loop benches simulate the extracted macro, the detector from its schematic and the logic in Icarus through d_cosim.
 
 | Row | Limit | Result | Bench and stimulus |
 |---|---|---|---|
